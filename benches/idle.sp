@@ -1,0 +1,107 @@
+idle: bias and TIA common mode settling with the LO stopped
+* ------------------------------------------------------------------------------
+* idle.sp  settling from enable, and from baseband nodes at VDD
+* ------------------------------------------------------------------------------
+
+.include ../circuits/rx_top.spice
+
+.param vdd=1.8
+.param force=0
+
+* ------------------------------------------------------------------------------
+* Supply, held clock and the sequencer's steps
+* ------------------------------------------------------------------------------
+vdd     vdd 0 {vdd}
+vclkp   clkp_s 0 0
+vclkn   clkn_s 0 {vdd}
+rclkp   clkp_s clkp 50
+rclkn   clkn_s clkn 50
+* enable at 10 ns, CMFB and precharge 400 ns later, precharge ends at 710 ns
+vbias   bias_s 0 pwl(0 0 10n 0 10.1n {vdd})
+vcmfb   cmfb_s 0 pwl(0 0 410n 0 410.1n {vdd})
+vpre    pre_s 0 pwl(0 0 410n 0 410.1n {vdd} 710n {vdd} 710.1n 0)
+vrun    run_s 0 0
+rbias   bias_s bias_en 50
+rcmfb   cmfb_s cmfb_en 50
+rpre    pre_s precharge 50
+rrun    run_s lo_run 50
+
+* ------------------------------------------------------------------------------
+* RF port idle through the DC block
+* ------------------------------------------------------------------------------
+rsrc    0 src 50
+cblock  src rfin 100p
+
+* ------------------------------------------------------------------------------
+* Receiver and output loads
+* ------------------------------------------------------------------------------
+xdut    rfin clkp clkn bias_en cmfb_en precharge lo_run ioutp ioutn qoutp qoutn vdd 0 rx_top
+cloadip ioutp 0 1p
+cloadin ioutn 0 1p
+cloadqp qoutp 0 1p
+cloadqn qoutn 0 1p
+rloadip ioutp 0 10k
+rloadin ioutn 0 10k
+rloadqp qoutp 0 10k
+rloadqn qoutn 0 10k
+
+* ------------------------------------------------------------------------------
+* Start at VDD (second case)
+* ------------------------------------------------------------------------------
+* With force=1 these bench switches hold every baseband node at VDD through
+* the operating point and let go at 5 ns, before the enable.
+vforce  force_ctl 0 pwl(0 {force} 5n {force} 5.1n 0)
+.model  hold sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
+sf0  vdd xdut.bb0 force_ctl 0 hold
+sf1  vdd xdut.bb1 force_ctl 0 hold
+sf2  vdd xdut.bb2 force_ctl 0 hold
+sf3  vdd xdut.bb3 force_ctl 0 hold
+sf4  vdd xdut.bb4 force_ctl 0 hold
+sf5  vdd xdut.bb5 force_ctl 0 hold
+sf6  vdd xdut.bb6 force_ctl 0 hold
+sf7  vdd xdut.bb7 force_ctl 0 hold
+sf8  vdd xdut.t0p force_ctl 0 hold
+sf9  vdd xdut.t0n force_ctl 0 hold
+sf10 vdd xdut.t1p force_ctl 0 hold
+sf11 vdd xdut.t1n force_ctl 0 hold
+sf12 vdd xdut.t2p force_ctl 0 hold
+sf13 vdd xdut.t2n force_ctl 0 hold
+sf14 vdd xdut.t3p force_ctl 0 hold
+sf15 vdd xdut.t3n force_ctl 0 hold
+sf16 vdd ioutp force_ctl 0 hold
+sf17 vdd ioutn force_ctl 0 hold
+sf18 vdd qoutp force_ctl 0 hold
+sf19 vdd qoutn force_ctl 0 hold
+sf20 vdd xdut.rf force_ctl 0 hold
+
+.save v(xdut.vcm) v(xdut.t0p) v(xdut.t0n) v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n) v(xdut.t3p) v(xdut.t3n) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
+.tran 1n 3u 0 2n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+linearize
+let vcm = v(xdut.vcm)
+let cm0 = (v(xdut.t0p) + v(xdut.t0n)) / 2
+let cm1 = (v(xdut.t1p) + v(xdut.t1n)) / 2
+let cm2 = (v(xdut.t2p) + v(xdut.t2n)) / 2
+let cm3 = (v(xdut.t3p) + v(xdut.t3n)) / 2
+let cmi = (v(ioutp) + v(ioutn)) / 2
+let cmq = (v(qoutp) + v(qoutn)) / 2
+wrdata idle_normal.dat vcm cm0 cm1 cm2 cm3 cmi cmq
+
+alterparam force=1
+reset
+run
+linearize
+let vcm = v(xdut.vcm)
+let cm0 = (v(xdut.t0p) + v(xdut.t0n)) / 2
+let cm1 = (v(xdut.t1p) + v(xdut.t1n)) / 2
+let cm2 = (v(xdut.t2p) + v(xdut.t2n)) / 2
+let cm3 = (v(xdut.t3p) + v(xdut.t3n)) / 2
+let cmi = (v(ioutp) + v(ioutn)) / 2
+let cmq = (v(qoutp) + v(qoutn)) / 2
+wrdata idle_vdd.dat vcm cm0 cm1 cm2 cm3 cmi cmq
+.endc
+.end

@@ -1,0 +1,238 @@
+# ------------------------------------------------------------------------------
+# post.py  phasor, gain, match and intercept figures from bench waveforms
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+Z0 = 50.0
+LO_HZ = 315e6
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform files
+# ------------------------------------------------------------------------------
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    names = lines[0]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return {name.lower(): rows[:, column] for column, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}; the file has {', '.join(table)}")
+    return table[name]
+
+
+def window(table, start, stop):
+    time = column(table, next(iter(table)))
+    inside = (time >= start) & (time <= stop)
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    if stop <= start or inside.sum() < 16 or time[0] > start + 1.5 * step or time[-1] < stop - 1.5 * step:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s is not inside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return {name: values[inside] for name, values in table.items()}
+
+
+# ------------------------------------------------------------------------------
+# Phasors
+# ------------------------------------------------------------------------------
+
+def phasors(time, values, frequencies):
+    """Least-squares cosine phasors of values at each frequency, with a DC term.
+
+    A phasor P stands for Re(P exp(j 2 pi f t)), so its magnitude is the peak amplitude.
+    Tones closer than 1 / (window length) can't be told apart, so that fails.
+    """
+    frequencies = [float(frequency) for frequency in frequencies]
+    span = time[-1] - time[0]
+    ordered = sorted(frequencies)
+    if any(b - a < 0.9 / span for a, b in zip(ordered, ordered[1:])) or ordered[0] < 0.9 / span:
+        raise MeasureError(f"a {span * 1e9:.0f} ns window can't resolve the tones {ordered}")
+    basis = [np.ones_like(time)]
+    for frequency in frequencies:
+        angle = 2 * math.pi * frequency * time
+        basis += [np.cos(angle), np.sin(angle)]
+    solution, *_ = np.linalg.lstsq(np.array(basis).T, values, rcond=None)
+    return [complex(solution[1 + 2 * k], -solution[2 + 2 * k]) for k in range(len(frequencies))]
+
+
+def lo_terms(low, high):
+    """LO harmonics and their 8-path images that fall in a band, for the fit's nuisance terms."""
+    return [n * LO_HZ for n in range(1, 17) if low <= n * LO_HZ <= high]
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def gain_db(output, incident):
+    """Conversion gain against the incident wave: |V_out| / |Vs / 2|."""
+    if abs(incident) == 0:
+        raise MeasureError("the source tone is zero")
+    return 20 * math.log10(abs(output) / abs(incident))
+
+
+def s11_db(voltage, current):
+    """Reflection at the port from the voltage across it and the current into it."""
+    if abs(current) == 0:
+        raise MeasureError("no current flows into the port")
+    impedance = voltage / current
+    return 20 * math.log10(max(abs((impedance - Z0) / (impedance + Z0)), 1e-12))
+
+
+def quadrature(i_phasor, q_phasor, frequency_sign=1):
+    """Q against I: amplitude ratio in dB and phase in degrees, wrapped to (-180, 180]."""
+    if abs(i_phasor) == 0 or abs(q_phasor) == 0:
+        raise MeasureError("an output carries no tone")
+    ratio = q_phasor / i_phasor
+    phase = math.degrees(math.atan2(ratio.imag, ratio.real)) * frequency_sign
+    return 20 * math.log10(abs(ratio)), (phase if phase > -180 else phase + 360)
+
+
+def dbm(amplitude):
+    """Available power of an incident wave of this peak amplitude on 50 ohm."""
+    return 10 * math.log10(abs(amplitude) ** 2 / (2 * Z0) / 1e-3)
+
+
+def iip3_dbm(tone_incident, im3_output, gain_linear):
+    """Input intercept from one of two equal tones and the output IM3, referred through the in-band gain."""
+    if im3_output == 0 or gain_linear <= 0:
+        raise MeasureError("no intermodulation product or gain")
+    im3_input = abs(im3_output) / gain_linear
+    return dbm(tone_incident) + (dbm(tone_incident) - dbm(im3_input)) / 2
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def tones(folder, rf_hz, if_hz, start, stop):
+    """cg, S11 and I/Q balance with one tone at LO + IF."""
+    data = window(read_table(folder / "tones.dat"), start, stop)
+    time = data["time"]
+    image = LO_HZ - if_hz
+    (emf,) = phasors(time, column(data, "emf"), [rf_hz])[:1]
+    rf_terms = [rf_hz, image, *lo_terms(LO_HZ, LO_HZ)]
+    voltage = phasors(time, column(data, "v_port"), rf_terms)[0]
+    current = phasors(time, column(data, "i_port"), rf_terms)[0]
+    base_terms = [if_hz]
+    i_out = phasors(time, column(data, "v_i"), base_terms)[0]
+    q_out = phasors(time, column(data, "v_q"), base_terms)[0]
+    iq_gain, iq_phase = quadrature(i_out, q_out)
+    return {
+        "cg_db": gain_db(i_out, emf / 2),
+        "cg_q_db": gain_db(q_out, emf / 2),
+        "s11_db": s11_db(voltage, current),
+        "iq_gain_db": iq_gain,
+        "iq_phase_deg": iq_phase,
+    }
+
+
+def wake(folder, rf_hz, if_hz, span):
+    """Gain over the span that follows READY."""
+    table = read_table(folder / "wake.dat")
+    time, ready = table["time"], column(table, "ready")
+    high = np.nonzero(ready > 0.5 * ready.max())[0] if ready.max() > 0.5 else []
+    if len(high) == 0:
+        raise MeasureError("READY never rose")
+    rise = float(time[high[0]])
+    data = window(table, rise, rise + span)
+    (emf,) = phasors(data["time"], column(data, "emf"), [rf_hz])
+    i_out = phasors(data["time"], column(data, "v_i"), [if_hz])[0]
+    return {"ready_us": rise * 1e6, "cg_db": gain_db(i_out, emf / 2)}
+
+
+def iip3(folder, tone_low_hz, tone_high_hz, reference_hz, start, stop):
+    """Out-of-band IIP3 from two tones above the LO, IM3 at 2 f1 - f2, gain from a weak in-band tone."""
+    data = window(read_table(folder / "iip3.dat"), start, stop)
+    time = data["time"]
+    low, high, reference = (f - LO_HZ for f in (tone_low_hz, tone_high_hz, reference_hz))
+    im3 = 2 * low - high
+    emf = phasors(time, column(data, "emf_tone"), [tone_low_hz, tone_high_hz])
+    emf_reference = phasors(time, column(data, "emf_reference"), [reference_hz])[0]
+    terms = [abs(im3), reference, low, high, high - low, 2 * high - low]
+    out = phasors(time, column(data, "v_i"), terms)
+    gain = abs(out[1]) / abs(emf_reference / 2)
+    return {
+        "iip3_dbm": iip3_dbm(abs(emf[0]) / 2, out[0], gain),
+        "tone_dbm": dbm(abs(emf[0]) / 2),
+        "inband_gain_db": 20 * math.log10(gain),
+    }
+
+
+def settle(time, values, tolerance, start):
+    """Time from start until values stay within tolerance of their last value."""
+    outside = np.nonzero(np.abs(values - values[-1]) > tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = time[outside[-1]]
+    if outside[-1] == len(values) - 1 or time[-1] - last < 0.1 * (time[-1] - start):
+        raise MeasureError("still moving at the end of the run")
+    return max(0.0, time[outside[-1] + 1] - start)
+
+
+def idle(folder, start, tolerance=10e-3):
+    """Settling of the bias and of every TIA output common mode, each case of the bench."""
+    found = {}
+    for case in ("normal", "vdd"):
+        table = read_table(folder / f"idle_{case}.dat")
+        nodes = [name for name in table if name != "time"]
+        if not nodes:
+            raise MeasureError(f"idle_{case}.dat holds no node")
+        found[f"settle_{case}_us"] = 1e6 * max(settle(table["time"], table[name], tolerance, start) for name in nodes)
+    found["settle_us"] = max(found.values())
+    return found
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise MeasureError("usage: post.py BENCH [name=value ...]")
+    settings = {}
+    for word in argv[2:]:
+        name, _, value = word.partition("=")
+        settings[name] = float(value)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    benches = {"tones": tones, "wake": wake, "iip3": iip3, "idle": idle}
+    if argv[1] not in benches:
+        raise MeasureError(f"no bench {argv[1]}")
+    try:
+        figures = benches[argv[1]](folder, **settings)
+    except TypeError as error:
+        raise MeasureError(f"settings of {argv[1]}: {error}") from None
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"error: {error}")
+        sys.exit(1)

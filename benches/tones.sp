@@ -1,0 +1,72 @@
+tones: whole receiver, LO running, one tone at LO + 4 MHz
+* ------------------------------------------------------------------------------
+* tones.sp  conversion gain, S11, I/Q balance and active power
+* ------------------------------------------------------------------------------
+
+.include ../circuits/rx_top.spice
+
+.param vdd=1.8
+.param tclk={1/1.26e9}
+.param frf={315e6 + 4e6}
+.param vemf=0.02
+
+* ------------------------------------------------------------------------------
+* Supply and controls
+* ------------------------------------------------------------------------------
+vdd     vdd 0 {vdd}
+vbias   bias_s 0 {vdd}
+vcmfb   cmfb_s 0 {vdd}
+* all switches on through the operating point, then the LO starts
+vpre    pre_s 0 pwl(0 {vdd} 2.1n {vdd} 2.2n 0)
+vrun    run_s 0 pwl(0 0 2.1n 0 2.2n {vdd})
+rbias   bias_s bias_en 50
+rcmfb   cmfb_s cmfb_en 50
+rpre    pre_s precharge 50
+rrun    run_s lo_run 50
+
+* ------------------------------------------------------------------------------
+* Clock, 1.26 GHz differential, 50 ps edges
+* ------------------------------------------------------------------------------
+vclkp   clkp_s 0 pulse(0 {vdd} 0.5n 50p 50p {tclk/2-50p} {tclk})
+vclkn   clkn_s 0 pulse({vdd} 0 0.5n 50p 50p {tclk/2-50p} {tclk})
+rclkp   clkp_s clkp 50
+rclkn   clkn_s clkn 50
+
+* ------------------------------------------------------------------------------
+* RF source through the 100 pF DC block
+* ------------------------------------------------------------------------------
+vrf     emf 0 sin(0 {vemf} {frf})
+rsrc    emf src 50
+cblock  src port 100p
+vport   port rfin 0
+
+* ------------------------------------------------------------------------------
+* Receiver and output loads
+* ------------------------------------------------------------------------------
+xdut    rfin clkp clkn bias_en cmfb_en precharge lo_run ioutp ioutn qoutp qoutn vdd 0 rx_top
+cloadip ioutp 0 1p
+cloadin ioutn 0 1p
+cloadqp qoutp 0 1p
+cloadqn qoutn 0 1p
+rloadip ioutp 0 10k
+rloadin ioutn 0 10k
+rloadqp qoutp 0 10k
+rloadqn qoutn 0 10k
+
+.save v(emf) v(rfin) i(vport) v(ioutp) v(ioutn) v(qoutp) v(qoutn) i(vdd)
+.tran 20p 0.6u 0 20p
+.meas tran idd avg i(vdd) from=0.35u to=0.6u
+.meas tran power_mw param='-idd*vdd*1000'
+
+.control
+run
+linearize
+let v_port = v(rfin)
+let i_port = i(vport)
+let v_i = v(ioutp) - v(ioutn)
+let v_q = v(qoutp) - v(qoutn)
+set wr_singlescale
+set wr_vecnames
+wrdata tones.dat emf v_port i_port v_i v_q
+.endc
+.end

@@ -1,0 +1,200 @@
+# ------------------------------------------------------------------------------
+# test_post.py  known-answer tests of the bench measurements
+# ------------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import post  # noqa: E402
+
+LO = post.LO_HZ
+IF = 4e6
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.array([columns[name] for name in names]).T
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        for row in rows:
+            stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def tone(time, amplitude, frequency, degrees=0.0):
+    return amplitude * np.cos(2 * math.pi * frequency * time + math.radians(degrees))
+
+
+# ------------------------------------------------------------------------------
+# Phasors
+# ------------------------------------------------------------------------------
+
+def test_phasor_amplitude_and_phase():
+    time = np.arange(0, 500e-9, 10e-12)
+    values = 0.3 + tone(time, 0.2, IF, 30) + tone(time, 0.05, 3 * IF, -60)
+    found = post.phasors(time, values, [IF, 3 * IF])
+    assert abs(found[0]) == pytest.approx(0.2, rel=1e-6)
+    assert math.degrees(np.angle(found[0])) == pytest.approx(30, abs=1e-4)
+    assert abs(found[1]) == pytest.approx(0.05, rel=1e-6)
+    assert math.degrees(np.angle(found[1])) == pytest.approx(-60, abs=1e-4)
+
+
+def test_phasors_separate_close_rf_tones():
+    time = np.arange(0, 250e-9, 5e-12)
+    values = tone(time, 1.0, LO + IF) + tone(time, 0.5, LO - IF, 45) + tone(time, 2.0, LO)
+    found = post.phasors(time, values, [LO + IF, LO - IF, LO])
+    assert abs(found[0]) == pytest.approx(1.0, rel=1e-4)
+    assert abs(found[1]) == pytest.approx(0.5, rel=1e-4)
+
+
+def test_phasors_refuse_unresolvable_tones():
+    time = np.arange(0, 100e-9, 10e-12)
+    with pytest.raises(post.MeasureError):
+        post.phasors(time, np.zeros_like(time), [LO, LO + IF])
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def test_gain_is_against_half_the_emf():
+    # 0.1 V out for a 10 mV EMF: incident wave 5 mV, so 26.02 dB, not 20 dB
+    emf = 0.01
+    assert post.gain_db(0.1, emf / 2) == pytest.approx(26.0206, abs=1e-3)
+
+
+def test_s11_known_loads():
+    assert post.s11_db(75 + 0j, 1 + 0j) == pytest.approx(20 * math.log10(0.2), abs=1e-9)
+    assert post.s11_db(100 + 0j, 1 + 0j) == pytest.approx(20 * math.log10(1 / 3), abs=1e-9)
+    assert post.s11_db(50 + 0j, 1 + 0j) < -200
+    with pytest.raises(post.MeasureError):
+        post.s11_db(1 + 0j, 0j)
+
+
+def test_quadrature_sign():
+    i_out = 1.0 + 0j
+    leading = 1j
+    assert post.quadrature(i_out, leading) == pytest.approx((0.0, 90.0))
+    assert post.quadrature(i_out, -leading) == pytest.approx((0.0, -90.0))
+    gain, phase = post.quadrature(i_out, 0.5 * np.exp(1j * math.radians(135)))
+    assert gain == pytest.approx(-6.0206, abs=1e-3)
+    assert phase == pytest.approx(135)
+
+
+def test_dbm_of_known_wave():
+    # 0.316 V peak on 50 ohm is 1 mW
+    assert post.dbm(math.sqrt(2 * 50 * 1e-3)) == pytest.approx(0.0, abs=1e-9)
+    assert post.dbm(math.sqrt(2 * 50 * 1e-5)) == pytest.approx(-20.0, abs=1e-9)
+
+
+def test_iip3_known_intercept():
+    # third-order system: IM3 input-referred is 2 (Pin - IIP3) below the tone
+    tone_dbm, intercept = -20.0, 5.0
+    im3_in_dbm = tone_dbm - 2 * (intercept - tone_dbm)
+    amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (tone_dbm / 10))
+    im3_in = math.sqrt(2 * 50 * 1e-3 * 10 ** (im3_in_dbm / 10))
+    gain = 15.0
+    assert post.iip3_dbm(amplitude, im3_in * gain, gain) == pytest.approx(intercept, abs=1e-9)
+    # a gain off by 2 moves the intercept by 3 dB
+    assert post.iip3_dbm(amplitude, im3_in * gain, gain / 2) == pytest.approx(intercept - 3.0103, abs=1e-3)
+
+
+def test_settle_time():
+    time = np.linspace(0, 3e-6, 3001)
+    values = 0.45 * (1 - np.exp(-time / 100e-9))
+    # within 10 mV once exp(-t/tau) < 10/450
+    expected = -100e-9 * math.log(10e-3 / 0.45)
+    assert post.settle(time, values, 10e-3, 0.0) == pytest.approx(expected, abs=2e-9)
+    with pytest.raises(post.MeasureError):
+        post.settle(time, np.linspace(0, 1, 3001), 10e-3, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Whole benches on synthetic files
+# ------------------------------------------------------------------------------
+
+def tones_table(cg_db=23.5, zin=60.0, q_degrees=90.0):
+    time = np.arange(0, 800e-9, 10e-12)
+    emf_amplitude = 0.02
+    rf = LO + IF
+    gamma = (zin - 50) / (zin + 50)
+    incident = emf_amplitude / 2
+    port_voltage = incident * (1 + gamma)
+    port_current = incident * (1 - gamma) / 50
+    out = incident * 10 ** (cg_db / 20)
+    return {
+        "time": time,
+        "emf": tone(time, emf_amplitude, rf),
+        "v_port": tone(time, port_voltage, rf) + tone(time, 0.05, LO),
+        "i_port": tone(time, port_current, rf) + tone(time, 1e-3, LO),
+        "v_i": 0.01 + tone(time, out, IF, 10) + tone(time, 0.02, 8 * LO),
+        "v_q": tone(time, out, IF, 10 + q_degrees),
+    }
+
+
+def test_tones_bench(tmp_path):
+    write_table(tmp_path / "tones.dat", tones_table(cg_db=23.5, zin=60.0))
+    found = post.tones(tmp_path, LO + IF, IF, 300e-9, 800e-9)
+    assert found["cg_db"] == pytest.approx(23.5, abs=0.01)
+    assert found["s11_db"] == pytest.approx(20 * math.log10(10 / 110), abs=0.05)
+    assert found["iq_phase_deg"] == pytest.approx(90.0, abs=0.1)
+    assert found["iq_gain_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_tones_bench_sees_wrong_quadrature(tmp_path):
+    write_table(tmp_path / "tones.dat", tones_table(q_degrees=-90.0))
+    assert post.tones(tmp_path, LO + IF, IF, 300e-9, 800e-9)["iq_phase_deg"] == pytest.approx(-90.0, abs=0.1)
+
+
+def test_tones_bench_missing_and_garbled(tmp_path):
+    with pytest.raises(post.MeasureError):
+        post.tones(tmp_path, LO + IF, IF, 300e-9, 800e-9)
+    (tmp_path / "tones.dat").write_text("time emf v_port\n0 1 2\n1e-9 x 3\n2e-9 1 2\n")
+    with pytest.raises(post.MeasureError):
+        post.tones(tmp_path, LO + IF, IF, 300e-9, 800e-9)
+    write_table(tmp_path / "tones.dat", tones_table())
+    with pytest.raises(post.MeasureError):
+        post.tones(tmp_path, LO + IF, IF, 300e-9, 900e-9)
+
+
+def test_wake_bench_window_follows_ready(tmp_path):
+    time = np.arange(0, 2e-6, 10e-12)
+    emf = tone(time, 0.02, LO + IF)
+    ready = np.where(time > 1.2e-6, 1.8, 0.0)
+    # gain is 6 dB low before READY and right after it
+    out = np.where(time > 1.2e-6, 0.01 * 10, 0.01 * 5) * np.cos(2 * math.pi * IF * time)
+    write_table(tmp_path / "wake.dat", {"time": time, "emf": emf, "ready": ready, "v_i": out})
+    found = post.wake(tmp_path, LO + IF, IF, 0.5e-6)
+    assert found["ready_us"] == pytest.approx(1.2, abs=1e-4)
+    assert found["cg_db"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_wake_bench_without_ready_fails(tmp_path):
+    time = np.arange(0, 1e-6, 10e-12)
+    write_table(tmp_path / "wake.dat", {"time": time, "emf": time * 0, "ready": time * 0, "v_i": time * 0})
+    with pytest.raises(post.MeasureError):
+        post.wake(tmp_path, LO + IF, IF, 0.5e-6)
+
+
+def test_idle_takes_the_slower_case_in_either_order(tmp_path):
+    time = np.linspace(0, 3e-6, 3001)
+    fast = 0.45 * (1 - np.exp(-time / 50e-9))
+    slow = 0.45 * (1 - np.exp(-time / 150e-9))
+    for first, second in ((fast, slow), (slow, fast)):
+        write_table(tmp_path / "idle_normal.dat", {"time": time, "a": first})
+        write_table(tmp_path / "idle_vdd.dat", {"time": time, "b": second})
+        found = post.idle(tmp_path, 0.0)
+        assert found["settle_us"] == pytest.approx(-0.150 * math.log(10e-3 / 0.45), abs=3e-3)
+
+
+def test_main_rejects_unknown_bench_and_prints_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(post.MeasureError):
+        post.main(["post.py", "nobench"])
+    with pytest.raises(post.MeasureError):
+        post.main(["post.py", "tones", "rf_hz=319e6"])
+    assert capsys.readouterr().out == ""
