@@ -11,7 +11,6 @@ phasegen bench: lo_run at 16 arrival phases across one clock period
 * both controls low, shows precharge for 1.4 ns, then runs for 12 ns.
 .param tclk    = 793.65p
 .param tseg    = {22.0625 * tclk}
-.param nseg    = 16
 .param tedge   = 50p
 .param tctl    = 100p
 .param trise   = 3n
@@ -23,7 +22,6 @@ phasegen bench: lo_run at 16 arrival phases across one clock period
 * Supplies
 * ------------------------------------------------------------------------------
 vdd     vdd     0   {vdd}
-vdd_ctl vctl    0   {vdd}
 vcm     vcm     0   {vdd / 4}
 
 * ------------------------------------------------------------------------------
@@ -61,6 +59,7 @@ rbb7 bb7 vcm 1.8k
 * ------------------------------------------------------------------------------
 .control
 save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vdd)
+* 16 segments of 17.51 ns
 tran 2p 281n 0 5p
 
 * Supply current over three LO periods of the third arrival, after its start

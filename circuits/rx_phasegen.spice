@@ -7,6 +7,9 @@
 * ------------------------------------------------------------------------------
 * Control inputs
 * ------------------------------------------------------------------------------
+* Every PMOS that blocks VDD in power-down has L 0.17 or 0.18 um. At ff_hot a
+* 0.15 um pfet_01v8 leaks about 44 nA per um, a 0.18 um one 0.15 nA per um.
+
 * Control inverters, minimum edge-path size
 xrunn_n      lo_run_n      lo_run        vss           vss  sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrunn_p      lo_run_n      lo_run        vdd           vdd  sky130_fd_pr__pfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -17,8 +20,8 @@ xpren_p      precharge_n   precharge     vdd           vdd  sky130_fd_pr__pfet_0
 * 58 um AOI gates and must settle within a 1.4 ns precharge at ss_cold.
 xfh_n1       force_high    precharge_n   vss           vss  sky130_fd_pr__nfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfh_n2       force_high    lo_run        vss           vss  sky130_fd_pr__nfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfh_p1       fh_mid        lo_run        vdd           vdd  sky130_fd_pr__pfet_01v8    w=32   l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xfh_p2       force_high    precharge_n   fh_mid        vdd  sky130_fd_pr__pfet_01v8    w=32   l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xfh_p1       fh_mid        lo_run        vdd           vdd  sky130_fd_pr__pfet_01v8    w=32   l=0.18 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xfh_p2       force_high    precharge_n   fh_mid        vdd  sky130_fd_pr__pfet_01v8    w=32   l=0.18 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * ------------------------------------------------------------------------------
 * Start synchroniser on CLKP
@@ -28,7 +31,7 @@ xfh_p2       force_high    precharge_n   fh_mid        vdd  sky130_fd_pr__pfet_0
 * still regenerates quickly. lo_run low clears the flop without a clock by
 * pulling sync_in low and sync_out high, the levels the gates pass anyway.
 * The master clear has L 0.5 um to avoid slowing a rising lo_run.
-* Gates 4/8 um and inverters 6/12 um: run_a within 140 ps of CLKP at ss_cold
+* Gates 4/8 um and inverters 6/12 um bring run_a within 140 ps of CLKP at ss_cold
 xsy_tg1n     lo_run        clkn          sync_in       vss  sky130_fd_pr__nfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsy_tg1p     lo_run        clkp          sync_in       vdd  sky130_fd_pr__pfet_01v8    w=8    l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsy_i1n      sync_mid      sync_in       vss           vss  sky130_fd_pr__nfet_01v8    w=6    l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -40,7 +43,7 @@ xsy_c1       sync_in       lo_run_n      vss           vss  sky130_fd_pr__nfet_0
 xsy_tg2n     sync_mid      clkp          sync_out      vss  sky130_fd_pr__nfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsy_tg2p     sync_mid      clkn          sync_out      vdd  sky130_fd_pr__pfet_01v8    w=8    l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsy_i2n      run_a         sync_out      vss           vss  sky130_fd_pr__nfet_01v8    w=8    l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsy_i2p      run_a         sync_out      vdd           vdd  sky130_fd_pr__pfet_01v8    w=16   l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsy_i2p      run_a         sync_out      vdd           vdd  sky130_fd_pr__pfet_01v8    w=16   l=0.18 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsy_k2n      sync_out      run_a         vss           vss  sky130_fd_pr__nfet_01v8    w=2    l=0.3  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsy_k2p      sync_out      run_a         vdd           vdd  sky130_fd_pr__pfet_01v8    w=4    l=0.3  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsy_c2       sync_out      lo_run        vdd           vdd  sky130_fd_pr__pfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -63,7 +66,7 @@ xho_m2       hand_mid      clkn          ho_u1         vdd  sky130_fd_pr__pfet_0
 xho_m3       hand_mid      clkp          ho_u2         vss  sky130_fd_pr__nfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xho_m4       ho_u2         run_a         vss           vss  sky130_fd_pr__nfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xho_f1       hand_mid      lo_run        vdd           vdd  sky130_fd_pr__pfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xho_s1       ho_u3         hand_mid      vdd           vdd  sky130_fd_pr__pfet_01v8    w=12   l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xho_s1       ho_u3         hand_mid      vdd           vdd  sky130_fd_pr__pfet_01v8    w=12   l=0.18 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xho_s2       run_b         clkp          ho_u3         vdd  sky130_fd_pr__pfet_01v8    w=12   l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xho_s3       run_b         clkn          ho_u4         vss  sky130_fd_pr__nfet_01v8    w=6    l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xho_s4       ho_u4         hand_mid      vss           vss  sky130_fd_pr__nfet_01v8    w=6    l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -78,7 +81,7 @@ xho_ip       run_b_n       run_b         vdd           vdd  sky130_fd_pr__pfet_0
 * forced high and clk_n low (masters shut, slaves open). Each release arrives
 * while the pin already holds the gate at that level, so the first clock
 * pulse is whole.
-* Only the edges that open the slaves time the phases: clk rises through the
+* Only the edges that open the slaves time the phases. clk rises through the
 * 14 um PMOS and clk_n falls through the 10 um NMOS. The stacks close the
 * slaves and open the masters, which may take longer.
 xcka_n1      clk_a         clkn          cka_u1        vss  sky130_fd_pr__nfet_01v8    w=12   l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -87,7 +90,7 @@ xcka_p1      clk_a         clkn          vdd           vdd  sky130_fd_pr__pfet_0
 xcka_p2      clk_a         run_a         vdd           vdd  sky130_fd_pr__pfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcka_n3      clk_a_n       clkp          vss           vss  sky130_fd_pr__nfet_01v8    w=10   l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcka_n4      clk_a_n       run_a_n       vss           vss  sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcka_p3      cka_u2        run_a_n       vdd           vdd  sky130_fd_pr__pfet_01v8    w=24   l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcka_p3      cka_u2        run_a_n       vdd           vdd  sky130_fd_pr__pfet_01v8    w=24   l=0.18 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xcka_p4      clk_a_n       clkp          cka_u2        vdd  sky130_fd_pr__pfet_01v8    w=24   l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 xckb_n1      clk_b         clkp          ckb_u1        vss  sky130_fd_pr__nfet_01v8    w=12   l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -96,7 +99,7 @@ xckb_p1      clk_b         clkp          vdd           vdd  sky130_fd_pr__pfet_0
 xckb_p2      clk_b         run_b         vdd           vdd  sky130_fd_pr__pfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xckb_n3      clk_b_n       clkn          vss           vss  sky130_fd_pr__nfet_01v8    w=10   l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xckb_n4      clk_b_n       run_b_n       vss           vss  sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xckb_p3      ckb_u2        run_b_n       vdd           vdd  sky130_fd_pr__pfet_01v8    w=24   l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xckb_p3      ckb_u2        run_b_n       vdd           vdd  sky130_fd_pr__pfet_01v8    w=24   l=0.18 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xckb_p4      clk_b_n       clkn          ckb_u2        vdd  sky130_fd_pr__pfet_01v8    w=24   l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ------------------------------------------------------------------------------
@@ -105,13 +108,15 @@ xckb_p4      clk_b_n       clkn          ckb_u2        vdd  sky130_fd_pr__pfet_0
 * Each flop is a C2MOS master with two C2MOS slaves, one fed from the master
 * and one from its inverse, so both outputs switch on the same clock edge.
 * The inverse settles while the master is open and adds no clock-to-Q skew.
-* While held, the master node is pulled high: every flop starts at state 0.
+* While held, the master node is pulled high, so every flop starts at state 0.
 * Flop b2 inverts through a NAND with run_a, so phase7 also sits low and all
 * eight gates stay off. phase7 rises once counter A is released, well before
-* B samples it; a NAND on run_b was too late for that at ss_cold.
+* B samples it. A NAND on run_b was too late for that at ss_cold.
 * Slaves 12/23 um: each phase drives two AOI inputs and, for four phases, a
-* master (about 150 fF). The slave on the inverse is 1 % wider because with
-* equal slaves the gaps into lo4 to lo7 were 5 ps longer at ss_cold.
+* master (about 150 fF). The data PMOS has L 0.17 um against leakage and is
+* 10 % wider to make up the drive. The slave on the inverse is 1 % wider
+* because with equal slaves the gaps into lo4 to lo7 were 5 ps longer at
+* ss_cold.
 * Master 4/8 um and inverse 3/6 um settle within half a 1.6 GHz period at
 * ss_cold.
 * flop a1
@@ -121,12 +126,12 @@ xa1_m3       master_a1     clk_a_n       a1_u2         vss  sky130_fd_pr__nfet_0
 xa1_m4       a1_u2         phase6        vss           vss  sky130_fd_pr__nfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa1_f1       master_a1     run_a         vdd           vdd  sky130_fd_pr__pfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa1_i1       master_a1_n   master_a1     vss           vss  sky130_fd_pr__nfet_01v8    w=3    l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xa1_i2       master_a1_n   master_a1     vdd           vdd  sky130_fd_pr__pfet_01v8    w=6    l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xa1_s1       a1_su1        master_a1     vdd           vdd  sky130_fd_pr__pfet_01v8    w=23   l=0.15 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58
+xa1_i2       master_a1_n   master_a1     vdd           vdd  sky130_fd_pr__pfet_01v8    w=6    l=0.18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xa1_s1       a1_su1        master_a1     vdd           vdd  sky130_fd_pr__pfet_01v8    w=25.3 l=0.17 nf=1 ad=7.337 as=7.337 pd=51.18 ps=51.18
 xa1_s2       phase0        clk_a_n       a1_su1        vdd  sky130_fd_pr__pfet_01v8    w=23   l=0.15 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58
 xa1_s3       phase0        clk_a         a1_su2        vss  sky130_fd_pr__nfet_01v8    w=12   l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xa1_s4       a1_su2        master_a1     vss           vss  sky130_fd_pr__nfet_01v8    w=12   l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xa1_t1       a1_tu1        master_a1_n   vdd           vdd  sky130_fd_pr__pfet_01v8    w=23.2 l=0.15 nf=1 ad=6.728 as=6.728 pd=46.98 ps=46.98
+xa1_t1       a1_tu1        master_a1_n   vdd           vdd  sky130_fd_pr__pfet_01v8    w=25.5 l=0.17 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
 xa1_t2       phase4        clk_a_n       a1_tu1        vdd  sky130_fd_pr__pfet_01v8    w=23.2 l=0.15 nf=1 ad=6.728 as=6.728 pd=46.98 ps=46.98
 xa1_t3       phase4        clk_a         a1_tu2        vss  sky130_fd_pr__nfet_01v8    w=12.1 l=0.15 nf=1 ad=3.509 as=3.509 pd=24.78 ps=24.78
 xa1_t4       a1_tu2        master_a1_n   vss           vss  sky130_fd_pr__nfet_01v8    w=12.1 l=0.15 nf=1 ad=3.509 as=3.509 pd=24.78 ps=24.78
@@ -138,12 +143,12 @@ xa2_m3       master_a2     clk_a_n       a2_u2         vss  sky130_fd_pr__nfet_0
 xa2_m4       a2_u2         phase0        vss           vss  sky130_fd_pr__nfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa2_f1       master_a2     run_a         vdd           vdd  sky130_fd_pr__pfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa2_i1       master_a2_n   master_a2     vss           vss  sky130_fd_pr__nfet_01v8    w=3    l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xa2_i2       master_a2_n   master_a2     vdd           vdd  sky130_fd_pr__pfet_01v8    w=6    l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xa2_s1       a2_su1        master_a2     vdd           vdd  sky130_fd_pr__pfet_01v8    w=23   l=0.15 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58
+xa2_i2       master_a2_n   master_a2     vdd           vdd  sky130_fd_pr__pfet_01v8    w=6    l=0.18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xa2_s1       a2_su1        master_a2     vdd           vdd  sky130_fd_pr__pfet_01v8    w=25.3 l=0.17 nf=1 ad=7.337 as=7.337 pd=51.18 ps=51.18
 xa2_s2       phase2        clk_a_n       a2_su1        vdd  sky130_fd_pr__pfet_01v8    w=23   l=0.15 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58
 xa2_s3       phase2        clk_a         a2_su2        vss  sky130_fd_pr__nfet_01v8    w=12   l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xa2_s4       a2_su2        master_a2     vss           vss  sky130_fd_pr__nfet_01v8    w=12   l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xa2_t1       a2_tu1        master_a2_n   vdd           vdd  sky130_fd_pr__pfet_01v8    w=23.2 l=0.15 nf=1 ad=6.728 as=6.728 pd=46.98 ps=46.98
+xa2_t1       a2_tu1        master_a2_n   vdd           vdd  sky130_fd_pr__pfet_01v8    w=25.5 l=0.17 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
 xa2_t2       phase6        clk_a_n       a2_tu1        vdd  sky130_fd_pr__pfet_01v8    w=23.2 l=0.15 nf=1 ad=6.728 as=6.728 pd=46.98 ps=46.98
 xa2_t3       phase6        clk_a         a2_tu2        vss  sky130_fd_pr__nfet_01v8    w=12.1 l=0.15 nf=1 ad=3.509 as=3.509 pd=24.78 ps=24.78
 xa2_t4       a2_tu2        master_a2_n   vss           vss  sky130_fd_pr__nfet_01v8    w=12.1 l=0.15 nf=1 ad=3.509 as=3.509 pd=24.78 ps=24.78
@@ -155,12 +160,12 @@ xb1_m3       master_b1     clk_b_n       b1_u2         vss  sky130_fd_pr__nfet_0
 xb1_m4       b1_u2         phase7        vss           vss  sky130_fd_pr__nfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb1_f1       master_b1     run_b         vdd           vdd  sky130_fd_pr__pfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb1_i1       master_b1_n   master_b1     vss           vss  sky130_fd_pr__nfet_01v8    w=3    l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xb1_i2       master_b1_n   master_b1     vdd           vdd  sky130_fd_pr__pfet_01v8    w=6    l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xb1_s1       b1_su1        master_b1     vdd           vdd  sky130_fd_pr__pfet_01v8    w=23   l=0.15 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58
+xb1_i2       master_b1_n   master_b1     vdd           vdd  sky130_fd_pr__pfet_01v8    w=6    l=0.18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xb1_s1       b1_su1        master_b1     vdd           vdd  sky130_fd_pr__pfet_01v8    w=25.3 l=0.17 nf=1 ad=7.337 as=7.337 pd=51.18 ps=51.18
 xb1_s2       phase1        clk_b_n       b1_su1        vdd  sky130_fd_pr__pfet_01v8    w=23   l=0.15 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58
 xb1_s3       phase1        clk_b         b1_su2        vss  sky130_fd_pr__nfet_01v8    w=12   l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xb1_s4       b1_su2        master_b1     vss           vss  sky130_fd_pr__nfet_01v8    w=12   l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xb1_t1       b1_tu1        master_b1_n   vdd           vdd  sky130_fd_pr__pfet_01v8    w=23.2 l=0.15 nf=1 ad=6.728 as=6.728 pd=46.98 ps=46.98
+xb1_t1       b1_tu1        master_b1_n   vdd           vdd  sky130_fd_pr__pfet_01v8    w=25.5 l=0.17 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
 xb1_t2       phase5        clk_b_n       b1_tu1        vdd  sky130_fd_pr__pfet_01v8    w=23.2 l=0.15 nf=1 ad=6.728 as=6.728 pd=46.98 ps=46.98
 xb1_t3       phase5        clk_b         b1_tu2        vss  sky130_fd_pr__nfet_01v8    w=12.1 l=0.15 nf=1 ad=3.509 as=3.509 pd=24.78 ps=24.78
 xb1_t4       b1_tu2        master_b1_n   vss           vss  sky130_fd_pr__nfet_01v8    w=12.1 l=0.15 nf=1 ad=3.509 as=3.509 pd=24.78 ps=24.78
@@ -173,13 +178,13 @@ xb2_m4       b2_u2         phase1        vss           vss  sky130_fd_pr__nfet_0
 xb2_f1       master_b2     run_b         vdd           vdd  sky130_fd_pr__pfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb2_i1       master_b2_n   master_b2     b2_u5         vss  sky130_fd_pr__nfet_01v8    w=6    l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xb2_i2       b2_u5         run_a         vss           vss  sky130_fd_pr__nfet_01v8    w=6    l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xb2_i3       master_b2_n   master_b2     vdd           vdd  sky130_fd_pr__pfet_01v8    w=6    l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xb2_i4       master_b2_n   run_a         vdd           vdd  sky130_fd_pr__pfet_01v8    w=6    l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xb2_s1       b2_su1        master_b2     vdd           vdd  sky130_fd_pr__pfet_01v8    w=23   l=0.15 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58
+xb2_i3       master_b2_n   master_b2     vdd           vdd  sky130_fd_pr__pfet_01v8    w=6    l=0.18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xb2_i4       master_b2_n   run_a         vdd           vdd  sky130_fd_pr__pfet_01v8    w=6    l=0.18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xb2_s1       b2_su1        master_b2     vdd           vdd  sky130_fd_pr__pfet_01v8    w=25.3 l=0.17 nf=1 ad=7.337 as=7.337 pd=51.18 ps=51.18
 xb2_s2       phase3        clk_b_n       b2_su1        vdd  sky130_fd_pr__pfet_01v8    w=23   l=0.15 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58
 xb2_s3       phase3        clk_b         b2_su2        vss  sky130_fd_pr__nfet_01v8    w=12   l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xb2_s4       b2_su2        master_b2     vss           vss  sky130_fd_pr__nfet_01v8    w=12   l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xb2_t1       b2_tu1        master_b2_n   vdd           vdd  sky130_fd_pr__pfet_01v8    w=23.2 l=0.15 nf=1 ad=6.728 as=6.728 pd=46.98 ps=46.98
+xb2_t1       b2_tu1        master_b2_n   vdd           vdd  sky130_fd_pr__pfet_01v8    w=25.5 l=0.17 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
 xb2_t2       phase7        clk_b_n       b2_tu1        vdd  sky130_fd_pr__pfet_01v8    w=23.2 l=0.15 nf=1 ad=6.728 as=6.728 pd=46.98 ps=46.98
 xb2_t3       phase7        clk_b         b2_tu2        vss  sky130_fd_pr__nfet_01v8    w=12.1 l=0.15 nf=1 ad=3.509 as=3.509 pd=24.78 ps=24.78
 xb2_t4       b2_tu2        master_b2_n   vss           vss  sky130_fd_pr__nfet_01v8    w=12.1 l=0.15 nf=1 ad=3.509 as=3.509 pd=24.78 ps=24.78
@@ -192,100 +197,101 @@ xb2_t4       b2_tu2        master_b2_n   vss           vss  sky130_fd_pr__nfet_0
 * PMOS under the force_high device. The PMOS side is the stronger, so each
 * pulse starts 15 to 40 ps after its neighbour ends. force_high pulls every
 * gate low for precharge.
-* AOI NMOS 20 um, input PMOS 40 um, force PMOS 58 um: the PMOS width sets the
-* gap, about 3 ps per um at ss_cold. Driver 36 um lvt NMOS and 84 um PMOS:
-* 38 ps edges into the 48 um switch gate at ss_cold.
+* AOI NMOS 20 um, input PMOS 40.3 um and force PMOS 58.4 um. The PMOS width
+* sets the gap, about 3 ps per um at ss_cold and 1.5 ps per um at ff_hot.
+* Driver 36 um lvt NMOS and 96 um PMOS (L 0.17 um) for 40 ps edges into the
+* 48 um switch gate at ss_cold
 * lo0
 xg0_n1       lo0_n         phase0        g0_u1         vss  sky130_fd_pr__nfet_01v8    w=20   l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xg0_n2       g0_u1         phase5        vss           vss  sky130_fd_pr__nfet_01v8    w=20   l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xg0_n3       lo0_n         force_high    vss           vss  sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xg0_p1       g0_u2         force_high    vdd           vdd  sky130_fd_pr__pfet_01v8    w=58   l=0.15 nf=1 ad=16.82 as=16.82 pd=116.58 ps=116.58
-xg0_p2       lo0_n         phase0        g0_u2         vdd  sky130_fd_pr__pfet_01v8    w=40   l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xg0_p3       lo0_n         phase5        g0_u2         vdd  sky130_fd_pr__pfet_01v8    w=40   l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xg0_p1       g0_u2         force_high    vdd           vdd  sky130_fd_pr__pfet_01v8    w=58.4 l=0.15 nf=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
+xg0_p2       lo0_n         phase0        g0_u2         vdd  sky130_fd_pr__pfet_01v8    w=40.3 l=0.15 nf=1 ad=11.687 as=11.687 pd=81.18 ps=81.18
+xg0_p3       lo0_n         phase5        g0_u2         vdd  sky130_fd_pr__pfet_01v8    w=40.3 l=0.15 nf=1 ad=11.687 as=11.687 pd=81.18 ps=81.18
 xd0_n        lo0           lo0_n         vss           vss  sky130_fd_pr__nfet_01v8_lvt w=36   l=0.15 nf=4 ad=5.22 as=7.83 pd=1.16 ps=19.74
-xd0_p        lo0           lo0_n         vdd           vdd  sky130_fd_pr__pfet_01v8    w=84   l=0.15 nf=6 ad=12.18 as=16.24 pd=1.74 ps=30.32
+xd0_p        lo0           lo0_n         vdd           vdd  sky130_fd_pr__pfet_01v8    w=96   l=0.17 nf=6 ad=13.92 as=18.56 pd=1.74 ps=34.32
 
 * lo1
 xg1_n1       lo1_n         phase1        g1_u1         vss  sky130_fd_pr__nfet_01v8    w=20   l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xg1_n2       g1_u1         phase6        vss           vss  sky130_fd_pr__nfet_01v8    w=20   l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xg1_n3       lo1_n         force_high    vss           vss  sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xg1_p1       g1_u2         force_high    vdd           vdd  sky130_fd_pr__pfet_01v8    w=58   l=0.15 nf=1 ad=16.82 as=16.82 pd=116.58 ps=116.58
-xg1_p2       lo1_n         phase1        g1_u2         vdd  sky130_fd_pr__pfet_01v8    w=40   l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xg1_p3       lo1_n         phase6        g1_u2         vdd  sky130_fd_pr__pfet_01v8    w=40   l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xg1_p1       g1_u2         force_high    vdd           vdd  sky130_fd_pr__pfet_01v8    w=58.4 l=0.15 nf=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
+xg1_p2       lo1_n         phase1        g1_u2         vdd  sky130_fd_pr__pfet_01v8    w=40.3 l=0.15 nf=1 ad=11.687 as=11.687 pd=81.18 ps=81.18
+xg1_p3       lo1_n         phase6        g1_u2         vdd  sky130_fd_pr__pfet_01v8    w=40.3 l=0.15 nf=1 ad=11.687 as=11.687 pd=81.18 ps=81.18
 xd1_n        lo1           lo1_n         vss           vss  sky130_fd_pr__nfet_01v8_lvt w=36   l=0.15 nf=4 ad=5.22 as=7.83 pd=1.16 ps=19.74
-xd1_p        lo1           lo1_n         vdd           vdd  sky130_fd_pr__pfet_01v8    w=84   l=0.15 nf=6 ad=12.18 as=16.24 pd=1.74 ps=30.32
+xd1_p        lo1           lo1_n         vdd           vdd  sky130_fd_pr__pfet_01v8    w=96   l=0.17 nf=6 ad=13.92 as=18.56 pd=1.74 ps=34.32
 
 * lo2
 xg2_n1       lo2_n         phase2        g2_u1         vss  sky130_fd_pr__nfet_01v8    w=20   l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xg2_n2       g2_u1         phase7        vss           vss  sky130_fd_pr__nfet_01v8    w=20   l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xg2_n3       lo2_n         force_high    vss           vss  sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xg2_p1       g2_u2         force_high    vdd           vdd  sky130_fd_pr__pfet_01v8    w=58   l=0.15 nf=1 ad=16.82 as=16.82 pd=116.58 ps=116.58
-xg2_p2       lo2_n         phase2        g2_u2         vdd  sky130_fd_pr__pfet_01v8    w=40   l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xg2_p3       lo2_n         phase7        g2_u2         vdd  sky130_fd_pr__pfet_01v8    w=40   l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xg2_p1       g2_u2         force_high    vdd           vdd  sky130_fd_pr__pfet_01v8    w=58.4 l=0.15 nf=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
+xg2_p2       lo2_n         phase2        g2_u2         vdd  sky130_fd_pr__pfet_01v8    w=40.3 l=0.15 nf=1 ad=11.687 as=11.687 pd=81.18 ps=81.18
+xg2_p3       lo2_n         phase7        g2_u2         vdd  sky130_fd_pr__pfet_01v8    w=40.3 l=0.15 nf=1 ad=11.687 as=11.687 pd=81.18 ps=81.18
 xd2_n        lo2           lo2_n         vss           vss  sky130_fd_pr__nfet_01v8_lvt w=36   l=0.15 nf=4 ad=5.22 as=7.83 pd=1.16 ps=19.74
-xd2_p        lo2           lo2_n         vdd           vdd  sky130_fd_pr__pfet_01v8    w=84   l=0.15 nf=6 ad=12.18 as=16.24 pd=1.74 ps=30.32
+xd2_p        lo2           lo2_n         vdd           vdd  sky130_fd_pr__pfet_01v8    w=96   l=0.17 nf=6 ad=13.92 as=18.56 pd=1.74 ps=34.32
 
 * lo3
 xg3_n1       lo3_n         phase3        g3_u1         vss  sky130_fd_pr__nfet_01v8    w=20   l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xg3_n2       g3_u1         phase0        vss           vss  sky130_fd_pr__nfet_01v8    w=20   l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xg3_n3       lo3_n         force_high    vss           vss  sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xg3_p1       g3_u2         force_high    vdd           vdd  sky130_fd_pr__pfet_01v8    w=58   l=0.15 nf=1 ad=16.82 as=16.82 pd=116.58 ps=116.58
-xg3_p2       lo3_n         phase3        g3_u2         vdd  sky130_fd_pr__pfet_01v8    w=40   l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xg3_p3       lo3_n         phase0        g3_u2         vdd  sky130_fd_pr__pfet_01v8    w=40   l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xg3_p1       g3_u2         force_high    vdd           vdd  sky130_fd_pr__pfet_01v8    w=58.4 l=0.15 nf=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
+xg3_p2       lo3_n         phase3        g3_u2         vdd  sky130_fd_pr__pfet_01v8    w=40.3 l=0.15 nf=1 ad=11.687 as=11.687 pd=81.18 ps=81.18
+xg3_p3       lo3_n         phase0        g3_u2         vdd  sky130_fd_pr__pfet_01v8    w=40.3 l=0.15 nf=1 ad=11.687 as=11.687 pd=81.18 ps=81.18
 xd3_n        lo3           lo3_n         vss           vss  sky130_fd_pr__nfet_01v8_lvt w=36   l=0.15 nf=4 ad=5.22 as=7.83 pd=1.16 ps=19.74
-xd3_p        lo3           lo3_n         vdd           vdd  sky130_fd_pr__pfet_01v8    w=84   l=0.15 nf=6 ad=12.18 as=16.24 pd=1.74 ps=30.32
+xd3_p        lo3           lo3_n         vdd           vdd  sky130_fd_pr__pfet_01v8    w=96   l=0.17 nf=6 ad=13.92 as=18.56 pd=1.74 ps=34.32
 
 * lo4
 xg4_n1       lo4_n         phase4        g4_u1         vss  sky130_fd_pr__nfet_01v8    w=20   l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xg4_n2       g4_u1         phase1        vss           vss  sky130_fd_pr__nfet_01v8    w=20   l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xg4_n3       lo4_n         force_high    vss           vss  sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xg4_p1       g4_u2         force_high    vdd           vdd  sky130_fd_pr__pfet_01v8    w=58   l=0.15 nf=1 ad=16.82 as=16.82 pd=116.58 ps=116.58
-xg4_p2       lo4_n         phase4        g4_u2         vdd  sky130_fd_pr__pfet_01v8    w=40   l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xg4_p3       lo4_n         phase1        g4_u2         vdd  sky130_fd_pr__pfet_01v8    w=40   l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xg4_p1       g4_u2         force_high    vdd           vdd  sky130_fd_pr__pfet_01v8    w=58.4 l=0.15 nf=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
+xg4_p2       lo4_n         phase4        g4_u2         vdd  sky130_fd_pr__pfet_01v8    w=40.3 l=0.15 nf=1 ad=11.687 as=11.687 pd=81.18 ps=81.18
+xg4_p3       lo4_n         phase1        g4_u2         vdd  sky130_fd_pr__pfet_01v8    w=40.3 l=0.15 nf=1 ad=11.687 as=11.687 pd=81.18 ps=81.18
 xd4_n        lo4           lo4_n         vss           vss  sky130_fd_pr__nfet_01v8_lvt w=36   l=0.15 nf=4 ad=5.22 as=7.83 pd=1.16 ps=19.74
-xd4_p        lo4           lo4_n         vdd           vdd  sky130_fd_pr__pfet_01v8    w=84   l=0.15 nf=6 ad=12.18 as=16.24 pd=1.74 ps=30.32
+xd4_p        lo4           lo4_n         vdd           vdd  sky130_fd_pr__pfet_01v8    w=96   l=0.17 nf=6 ad=13.92 as=18.56 pd=1.74 ps=34.32
 
 * lo5
 xg5_n1       lo5_n         phase5        g5_u1         vss  sky130_fd_pr__nfet_01v8    w=20   l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xg5_n2       g5_u1         phase2        vss           vss  sky130_fd_pr__nfet_01v8    w=20   l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xg5_n3       lo5_n         force_high    vss           vss  sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xg5_p1       g5_u2         force_high    vdd           vdd  sky130_fd_pr__pfet_01v8    w=58   l=0.15 nf=1 ad=16.82 as=16.82 pd=116.58 ps=116.58
-xg5_p2       lo5_n         phase5        g5_u2         vdd  sky130_fd_pr__pfet_01v8    w=40   l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xg5_p3       lo5_n         phase2        g5_u2         vdd  sky130_fd_pr__pfet_01v8    w=40   l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xg5_p1       g5_u2         force_high    vdd           vdd  sky130_fd_pr__pfet_01v8    w=58.4 l=0.15 nf=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
+xg5_p2       lo5_n         phase5        g5_u2         vdd  sky130_fd_pr__pfet_01v8    w=40.3 l=0.15 nf=1 ad=11.687 as=11.687 pd=81.18 ps=81.18
+xg5_p3       lo5_n         phase2        g5_u2         vdd  sky130_fd_pr__pfet_01v8    w=40.3 l=0.15 nf=1 ad=11.687 as=11.687 pd=81.18 ps=81.18
 xd5_n        lo5           lo5_n         vss           vss  sky130_fd_pr__nfet_01v8_lvt w=36   l=0.15 nf=4 ad=5.22 as=7.83 pd=1.16 ps=19.74
-xd5_p        lo5           lo5_n         vdd           vdd  sky130_fd_pr__pfet_01v8    w=84   l=0.15 nf=6 ad=12.18 as=16.24 pd=1.74 ps=30.32
+xd5_p        lo5           lo5_n         vdd           vdd  sky130_fd_pr__pfet_01v8    w=96   l=0.17 nf=6 ad=13.92 as=18.56 pd=1.74 ps=34.32
 
 * lo6
 xg6_n1       lo6_n         phase6        g6_u1         vss  sky130_fd_pr__nfet_01v8    w=20   l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xg6_n2       g6_u1         phase3        vss           vss  sky130_fd_pr__nfet_01v8    w=20   l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xg6_n3       lo6_n         force_high    vss           vss  sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xg6_p1       g6_u2         force_high    vdd           vdd  sky130_fd_pr__pfet_01v8    w=58   l=0.15 nf=1 ad=16.82 as=16.82 pd=116.58 ps=116.58
-xg6_p2       lo6_n         phase6        g6_u2         vdd  sky130_fd_pr__pfet_01v8    w=40   l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xg6_p3       lo6_n         phase3        g6_u2         vdd  sky130_fd_pr__pfet_01v8    w=40   l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xg6_p1       g6_u2         force_high    vdd           vdd  sky130_fd_pr__pfet_01v8    w=58.4 l=0.15 nf=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
+xg6_p2       lo6_n         phase6        g6_u2         vdd  sky130_fd_pr__pfet_01v8    w=40.3 l=0.15 nf=1 ad=11.687 as=11.687 pd=81.18 ps=81.18
+xg6_p3       lo6_n         phase3        g6_u2         vdd  sky130_fd_pr__pfet_01v8    w=40.3 l=0.15 nf=1 ad=11.687 as=11.687 pd=81.18 ps=81.18
 xd6_n        lo6           lo6_n         vss           vss  sky130_fd_pr__nfet_01v8_lvt w=36   l=0.15 nf=4 ad=5.22 as=7.83 pd=1.16 ps=19.74
-xd6_p        lo6           lo6_n         vdd           vdd  sky130_fd_pr__pfet_01v8    w=84   l=0.15 nf=6 ad=12.18 as=16.24 pd=1.74 ps=30.32
+xd6_p        lo6           lo6_n         vdd           vdd  sky130_fd_pr__pfet_01v8    w=96   l=0.17 nf=6 ad=13.92 as=18.56 pd=1.74 ps=34.32
 
 * lo7
 xg7_n1       lo7_n         phase7        g7_u1         vss  sky130_fd_pr__nfet_01v8    w=20   l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xg7_n2       g7_u1         phase4        vss           vss  sky130_fd_pr__nfet_01v8    w=20   l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xg7_n3       lo7_n         force_high    vss           vss  sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xg7_p1       g7_u2         force_high    vdd           vdd  sky130_fd_pr__pfet_01v8    w=58   l=0.15 nf=1 ad=16.82 as=16.82 pd=116.58 ps=116.58
-xg7_p2       lo7_n         phase7        g7_u2         vdd  sky130_fd_pr__pfet_01v8    w=40   l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xg7_p3       lo7_n         phase4        g7_u2         vdd  sky130_fd_pr__pfet_01v8    w=40   l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xg7_p1       g7_u2         force_high    vdd           vdd  sky130_fd_pr__pfet_01v8    w=58.4 l=0.15 nf=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
+xg7_p2       lo7_n         phase7        g7_u2         vdd  sky130_fd_pr__pfet_01v8    w=40.3 l=0.15 nf=1 ad=11.687 as=11.687 pd=81.18 ps=81.18
+xg7_p3       lo7_n         phase4        g7_u2         vdd  sky130_fd_pr__pfet_01v8    w=40.3 l=0.15 nf=1 ad=11.687 as=11.687 pd=81.18 ps=81.18
 xd7_n        lo7           lo7_n         vss           vss  sky130_fd_pr__nfet_01v8_lvt w=36   l=0.15 nf=4 ad=5.22 as=7.83 pd=1.16 ps=19.74
-xd7_p        lo7           lo7_n         vdd           vdd  sky130_fd_pr__pfet_01v8    w=84   l=0.15 nf=6 ad=12.18 as=16.24 pd=1.74 ps=30.32
+xd7_p        lo7           lo7_n         vdd           vdd  sky130_fd_pr__pfet_01v8    w=96   l=0.17 nf=6 ad=13.92 as=18.56 pd=1.74 ps=34.32
 
 * ------------------------------------------------------------------------------
 * Load balance
 * ------------------------------------------------------------------------------
-* phase0, phase1, phase6 and phase7 also drive a master input. About 9 fF
+* phase0, phase1, phase6 and phase7 also drive a master input. About 10 fF
 * of MIM on the other four phases stands in for it, because without it the
 * gaps fell into two groups 20 ps apart. MIM does not track gate capacitance
 * over corners, which leaves about 2.5 ps between the groups.
-xbal2      phase2        vss          sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
-xbal3      phase3        vss          sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
-xbal4      phase4        vss          sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
-xbal5      phase5        vss          sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
+xbal2      phase2        vss          sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xbal3      phase3        vss          sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xbal4      phase4        vss          sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xbal5      phase5        vss          sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 
 * ------------------------------------------------------------------------------
 * Wire loads (estimates)

@@ -26,6 +26,10 @@ The two-arrival run at ss_cold showed no interval with all eight outputs high. T
 
 The full bench at ss_cold gave one wrong start in 16 (arrival 2, lo_run at mid-rail 152 ps before a CLKP edge): 23 order errors and pulses 36 % wide. sync_in lagged lo_run by 117 ps because the master clear (L 0.15 um) fought the transmission gate until lo_run_n fell, and the keepers (L 1 um) loaded the latch nodes with about 50 fF. run_a came 341 ps after CLKP and the handoff flop missed it. The fix widens the master transmission gate to 4/8 um, lengthens the master clear to L 0.5 um, shortens the keepers to L 0.3 um and widens the master inverter to 6/12 um. The same arrival then gave run_a 130 ps after CLKP and a correct start.
 
-## 7. Runt pulses at the stop
+## 7. Power-down current of 34 uA at ff_hot
+
+A copy of the testbench that stops the clock (clkp low, clkn high) with both controls low gave 34 uA at ff_hot, while every gate node sat at a rail. A probe of single devices at ff_hot showed that pfet_01v8 at L 0.15 um leaks about 44 nA per um when off, against 1 nA per um at L 0.17 um and 0.15 nA per um at L 0.18 um. The eight driver PMOS alone (672 um) accounted for about 28 uA. Every PMOS that blocks VDD in power-down now has L 0.17 um (driver, slave data devices, widened by 14 % and 10 %) or L 0.18 um (the rest). The same copy then gave 1.04 uA, and the gaps were re-centred with the AOI PMOS and the MIM balance.
+
+## 8. Runt pulses at the stop
 
 Every full run shows a cut pulse, and sometimes a runt of 40 to 180 ps, when lo_run falls. The stop is asynchronous and the two counters are cleared through different paths, so for a moment one runs while the other is held. This was not fixed, because the sequencer stops the LO only on the way to power-down. The post script judges each arrival from its first pulse over three LO periods and leaves the stop out.
