@@ -20,7 +20,8 @@ vcm      vcm      0        {vdd/4}
 * the receiver's own bias cell; its spare outputs sink from VDD
 * the operating point can land on the reference's zero-current state, which
 * only its start-up circuit leaves in a transient
-.nodeset v(xbias.vbn)=0.8 v(xbias.vbp)=1.0
+.nodeset v(xbias.vbn)=0.75 v(xbias.vbp)={vdd-0.8}
+.nodeset v(v0p)={vdd/4} v(v0n)={vdd/4} v(v1p)={vdd/4} v(v1n)={vdd/4} v(v3p)={vdd/4} v(v3n)={vdd/4} v(outp)={vdd/4} v(outn)={vdd/4}
 xbias    en en tibias0 tibias1 tibias3 sibias vdd vdd vcmb vdd 0 rx_bias
 
 * ------------------------------------------------------------------------------

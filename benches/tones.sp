@@ -53,13 +53,15 @@ rloadin ioutn 0 10k
 rloadqp qoutp 0 10k
 rloadqn qoutn 0 10k
 
-.save v(emf) v(rfin) i(vport) v(ioutp) v(ioutn) v(qoutp) v(qoutn) i(vdd)
+.save v(emf) v(rfin) i(vport) v(ioutp) v(ioutn) v(qoutp) v(qoutn) i(vdd) v(vdd)
 .tran 20p 0.6u 0 20p
-.meas tran idd avg i(vdd) from=0.35u to=0.6u
-.meas tran power_mw param='-idd*vdd*1000'
 
 .control
 run
+meas tran idd avg i(vdd) from=0.35u to=0.6u
+meas tran vsupply avg v(vdd) from=0.35u to=0.6u
+let power_mw = -idd * vsupply * 1000
+print power_mw
 linearize
 let v_port = v(rfin)
 let i_port = i(vport)

@@ -28,7 +28,9 @@ cclk20  clk20 0 5f
 crstn   rst_n 0 5f
 cwake   wake 0 5f
 asample [clk20 rst_n wake] [dclk20 drst_n dwake] sample
-.model sample adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p)
+* one threshold: a bridge input between two thresholds is X to Icarus, and
+* 0 to X and X to 1 are two rising edges, which double-clocked the sequencer
+.model sample adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
 asequencer [dclk20 drst_n dwake] [dbias dcmfb dpre drun dready] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rx_sequencer.vvp"]
 adrive  [dbias dcmfb dpre drun dready] [bias_d cmfb_d pre_d run_d ready] drive
@@ -70,7 +72,7 @@ rloadqp qoutp 0 10k
 rloadqn qoutn 0 10k
 
 .save v(emf) v(ready) v(ioutp) v(ioutn)
-.tran 20p 1.75u 0 20p
+.tran 20p 1.5u 0 20p
 
 .control
 run

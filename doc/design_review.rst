@@ -100,3 +100,59 @@ table.
      - Faults are aimed at short benches and the receiver is held to 400
        MOSFETs.
      - The CI wall time is recorded with each landing.
+
+3. Second review of the plan
+----------------------------
+
+A second reading of the plan and the specification gave five more cases. Each
+held for the plan as written. Their fixes and cover are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 11
+     - The sequencer sampled WAKE only on CLK20. With CLK20 stopped together
+       with WAKE, the receiver stayed on at about 13 mA. With CLK20 kept
+       running, its flip-flops would draw about 8 uA in power-down.
+     - Serious
+     - WAKE low clears the sequencer asynchronously and its rise is
+       synchronised on CLK20. CLK20 may stop once WAKE is low and must run
+       when WAKE rises.
+     - The seq_bench case with CLK20 stopped is not built yet
+       (``seq_clock_stop`` in ``signoff/pending``).
+   * - 12
+     - READY rises at a fixed count, and at a slow corner the bias could
+       still be settling, so the gain could be 1 dB short while READY is high.
+     - Serious
+     - The bias cell is held to 400 ns from bias_en to 2 % at every corner.
+     - ``bias_start`` prints ``en_settle_ns``; the model check of the gain at
+       READY at every corner is not built yet (``ready_at_corners``).
+   * - 13
+     - No transistor bench read the Q output, so a Q summer wired with V3
+       crossed (Q leading I by 45 degrees, 3 dB low) passed every row.
+     - Serious
+     - ``tones`` fits the Q output too and prints its amplitude and signed
+       phase against I.
+     - Rows ``iq_gain`` (within 0.5 dB) and ``iq_phase`` (85 to 95 degrees,
+       Q leading) at every corner.
+   * - 14
+     - The planned power-down bench left out the summers, the RF port and the
+       sequencer, so an output pull-up left on in power-down would pass.
+     - Serious
+     - ``powerdown`` runs the complete ``rx_top`` with the clock held.
+     - Row ``pd_current`` at every corner; the synthesised sequencer's
+       leakage is not added yet (``seq_leakage``).
+   * - 15
+     - The binding rows ran on schematics, though they must hold with the
+       switch bank and TIAs extracted; a few ohms of wiring take 0.4 dB.
+     - Serious
+     - A drawn core with DRC, LVS and extraction, used by the whole-receiver
+       benches.
+     - Not built yet (``layout`` and ``extracted_benches``).
