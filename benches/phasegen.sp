@@ -33,8 +33,9 @@ vrun    run_src  0  pulse(0 {vdd} {trise} {tctl} {tctl} {trun} {tseg})
 vpre    pre_src  0  pulse(0 {vdd} {tpre} {tctl} {tctl} {wpre} {tseg})
 rclkp   clkp_src clkp      50
 rclkn   clkn_src clkn      50
-rrun    run_src  lo_run    50
-rpre    pre_src  precharge 50
+* lo_run and precharge come from the sequencer's standard cells, about 1 kohm
+rrun    run_src  lo_run    1k
+rpre    pre_src  precharge 1k
 
 * ------------------------------------------------------------------------------
 * Phase generator and its load

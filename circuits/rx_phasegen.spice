@@ -13,6 +13,11 @@
 * Control inverters, minimum edge-path size
 xrunn_n      lo_run_n      lo_run        vss           vss  sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrunn_p      lo_run_n      lo_run        vdd           vdd  sky130_fd_pr__pfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The synchroniser's input gate must not load lo_run: through it the master
+* keeper and clear pulled a 1 kohm driver down to 1.26 V and the LO never
+* started. lo_run_buf is driven here, 4/8 um against the 2/4 um keeper.
+xrunb_n      lo_run_buf    lo_run_n      vss           vss  sky130_fd_pr__nfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrunb_p      lo_run_buf    lo_run_n      vdd           vdd  sky130_fd_pr__pfet_01v8    w=8    l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpren_n      precharge_n   precharge     vss           vss  sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpren_p      precharge_n   precharge     vdd           vdd  sky130_fd_pr__pfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -28,15 +33,16 @@ xfh_p2       force_high    precharge_n   fh_mid        vdd  sky130_fd_pr__pfet_0
 * ------------------------------------------------------------------------------
 * Static master-slave flop. The keepers (L 0.3 um) are about a quarter as
 * strong as the transmission gates, so a latch that samples lo_run on its edge
-* still regenerates quickly. lo_run low clears the flop without a clock by
+* still regenerates quickly. The master's NMOS keeper has L 1.2 um, because
+* at ss_cold a 0.3 um one held sync_in at 0.47 V against lo_run_buf. lo_run low clears the flop without a clock by
 * pulling sync_in low and sync_out high, the levels the gates pass anyway.
 * The master clear has L 0.5 um to avoid slowing a rising lo_run.
 * Gates 4/8 um and inverters 6/12 um bring run_a within 140 ps of CLKP at ss_cold
-xsy_tg1n     lo_run        clkn          sync_in       vss  sky130_fd_pr__nfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsy_tg1p     lo_run        clkp          sync_in       vdd  sky130_fd_pr__pfet_01v8    w=8    l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsy_tg1n     lo_run_buf    clkn          sync_in       vss  sky130_fd_pr__nfet_01v8    w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsy_tg1p     lo_run_buf    clkp          sync_in       vdd  sky130_fd_pr__pfet_01v8    w=8    l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsy_i1n      sync_mid      sync_in       vss           vss  sky130_fd_pr__nfet_01v8    w=6    l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsy_i1p      sync_mid      sync_in       vdd           vdd  sky130_fd_pr__pfet_01v8    w=12   l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsy_k1n      sync_in       sync_mid      vss           vss  sky130_fd_pr__nfet_01v8    w=2    l=0.3  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsy_k1n      sync_in       sync_mid      vss           vss  sky130_fd_pr__nfet_01v8    w=2    l=1.2  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsy_k1p      sync_in       sync_mid      vdd           vdd  sky130_fd_pr__pfet_01v8    w=4    l=0.3  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsy_c1       sync_in       lo_run_n      vss           vss  sky130_fd_pr__nfet_01v8    w=2    l=0.5  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

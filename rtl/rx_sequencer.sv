@@ -53,41 +53,32 @@ module rx_sequencer #(
   state_t     state, state_next;
   logic [3:0] count, count_next;
 
+  function automatic logic [3:0] last_count(state_t step);
+    case (step)
+      BIAS:      return 4'(BIAS_CYCLES - 1);
+      PRECHARGE: return 4'(PRECHARGE_CYCLES - 1);
+      SETTLE:    return 4'(SETTLE_CYCLES - 1);
+      default:   return '0;
+    endcase
+  endfunction
+
+  // Steps follow in the order of state_t, each lasting its count of cycles
   always_comb begin
     state_next = state;
     count_next = count;
-    case (state)
-      SLEEP: begin
-        if (wake_sync) begin
-          state_next = BIAS;
-          count_next = 4'(BIAS_CYCLES - 1);
-        end
+    if (state == SLEEP) begin
+      if (wake_sync) begin
+        state_next = BIAS;
+        count_next = last_count(BIAS);
       end
-      BIAS: begin
-        if (count == 0) begin
-          state_next = PRECHARGE;
-          count_next = 4'(PRECHARGE_CYCLES - 1);
-        end else begin
-          count_next = count - 1'b1;
-        end
+    end else if (state != RECEIVE) begin
+      if (count != 0) begin
+        count_next = count - 1'b1;
+      end else begin
+        state_next = state_t'(state + 1'b1);
+        count_next = last_count(state_t'(state + 1'b1));
       end
-      PRECHARGE: begin
-        if (count == 0) begin
-          state_next = SETTLE;
-          count_next = 4'(SETTLE_CYCLES - 1);
-        end else begin
-          count_next = count - 1'b1;
-        end
-      end
-      SETTLE: begin
-        if (count == 0) begin
-          state_next = RECEIVE;
-        end else begin
-          count_next = count - 1'b1;
-        end
-      end
-      default: ;
-    endcase
+    end
   end
 
   // ------------------------------------------------------------------------------

@@ -51,7 +51,7 @@ Four phases also drive a master input, so the other four carry a MIM capacitor o
 
 ## 5. Results
 
-The phasegen testbench gives the figures below with the 48 um switch bank as load. Each corner covers 16 lo_run arrivals spread over one clock period, judged from the start pulse over three LO periods.
+The phasegen testbench gives the figures below with the 48 um switch bank as load. They come from the schematic netlist (no extraction), one `signoff sim` run of the full testbench per corner in designer mode. Each corner covers 16 lo_run arrivals spread over one clock period, judged from the start pulse over three LO periods.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Requirement |
 |---|---|---|---|---|---|---|
@@ -94,7 +94,9 @@ The smallest gap at ss_cold (26.0 ps) is the one from the start pulse to lo0. Th
 
 ## 7. Limitations
 
-The supply current while running is about 4.1 mA at tt against a budget of 2.4 mA. The driver (96 um PMOS) must give 40 ps edges at ss_cold, and the AOI and slaves that drive it switch about 150 fF per phase. A NAND gate in place of the AOI, with precharge forced through the flip-flops, would remove the 58 um series PMOS and cut the phase load by about a third within the same MOSFET count.
+The supply current while running is about 4.1 mA at tt against a budget of 2.4 mA. Measured with one supply per section at tt, it splits into 0.97 mA for the clock receivers, 1.23 mA for the counters, 1.28 mA for the AOI gates and 0.62 mA for the drivers, whose load includes the switch gates. The driver (96 um PMOS) must give 40 ps edges at ss_cold, and the AOI and slaves that drive it switch about 150 fF per phase.
+
+Smaller designs were simulated and none kept every figure of this one. A NAND gate with a shared precharge header and scaled-down slaves drew 2.7 mA at tt, but its edges grew to 40 ps at tt and 54 ps at ss_hot, because the rising edge at the switch waits for lo_k_n, which falls in 84 to 128 ps through the NMOS stack. Transmission-gate slaves halve the clock receiver current. A NOR gate on the slave nodes followed by a pre-driver gave edges of 36 to 39 ps at the ss corners for 2.4 to 2.9 mA at tt, but the pulse start is then sensed by a series PMOS and the gap at ss_hot stayed 16 to 20 ps above that at ss_cold, so it could not be held within 15 to 40 ps at both. They are described in "Phase generator: failures met and fixed", sections 9 to 11.
 
 The gap range is held by 1 ps at ss_cold and ff_hot. Three splits of 2 to 3 ps each remain between the transitions (counter A against B, master against MIM load, and the two slaves of a flop), and the latter two change sign between the slow and fast corners.
 

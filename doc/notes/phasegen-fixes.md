@@ -33,3 +33,21 @@ A copy of the testbench that stops the clock (clkp low, clkn high) with both con
 ## 8. Runt pulses at the stop
 
 Every full run shows a cut pulse, and sometimes a runt of 40 to 180 ps, when lo_run falls. The stop is asynchronous and the two counters are cleared through different paths, so for a moment one runs while the other is held. This was not fixed, because the sequencer stops the LO only on the way to power-down. The post script judges each arrival from its first pulse over three LO periods and leaves the stop out.
+
+## 9. Smaller gates and drivers gave slow switch edges
+
+A copy of the design with one NAND gate per output, a PMOS header shared by the eight gates for precharge, and slaves and clock receivers scaled by about 0.65 drew 2.7 to 2.8 mA at tt, but its slowest edge at a switch gate was 40.2 ps at tt and 53.6 ps at ss_hot. lo_k_n fell in 84 ps at tt and 128 ps at ss_hot (10 to 90 %) through the NMOS stack, and the upper part of each rising lo edge waits for that input. Smaller drivers made it worse (32/12 um gave 46 ps at tt). A driver alone, fed with a 30 ps edge, rises in 37 ps (48 um PMOS), 30.5 ps (64 um) and 24.6 ps (96 um) at ss_hot into one switch gate, so the edge is set by the driver input, not by the driver. This was shown by the two-arrival run of a copy of the testbench with one supply per section of the block (tt, ss_hot) and by a probe of the driver alone. The copy was not kept.
+
+## 10. Transmission-gate slaves skewed the gaps around counter B
+
+Slaves made of a transmission gate and an inverter cut the clock receiver current from 0.97 to 0.38 mA at tt (total 2.4 mA), but the phase7 inverter, made a NOR with run_a_n to hold lo7 low, loaded its transmission gate more than the others. The two-arrival run at tt gave gaps of -34 ps into lo3 and +40 ps into lo7 while the rest lay between 4 and 18 ps. A transmission gate twice as wide for phase7 brought lo3 into line and cut the lo7 error to about 10 ps, but the edges stayed at 38 to 42 ps at tt, so this variant was not kept.
+
+## 11. NOR gating with a pre-driver did not hold the gap over corners
+
+Gating the slave nodes with a NOR gate, followed by a pre-driver and the driver, gave edges of 30 ps at tt and 35.7 to 39.8 ps at ss_cold and ss_hot for 2.4 to 2.9 mA at tt. The pulse start is then sensed by the series PMOS of the NOR (L 0.17 um), and the gap moved far more over corners than with the AOI gate. With one sizing it was 9 to 21 ps at ff_hot and 40 to 66 ps at ss_cold. After rebalancing, the gap at ss_hot stayed 16 to 20 ps above that at ss_cold for every NOR width tried, so no width put both inside 15 to 40 ps (NOR PMOS 23 um: 16.8 to 33.7 ps at ss_cold and 36.4 to 48.3 ps at ss_hot; 25 um: 1.2 to 18.9 ps and 23.4 to 35.9 ps). A standard-threshold driver NMOS in place of the lvt one did not close it either. The MIM load balance also changed sign between ss_cold and ff_hot (about 4 ps per edge each way). These were two-arrival runs of the split-supply copy at every corner. The AOI design was kept.
+
+## 12. The LO never started from the sequencer
+
+The first wake run at tt with the sequencer in d_cosim reached READY at 1.20 us, but the I output carried no tone (cg_db -219 dB). A deck of the phase generator and switch bank alone, with lo_run and precharge driven through 1 kohm as a standard-cell output drives them, gave no lo0 pulse after lo_run rose, and lo_run itself stopped at 1.26 V. The synchroniser's master transmission gate took lo_run straight from the pin, so the master clear and keeper held sync_in low and pulled the 1 kohm driver down with it. The 50 ohm sources of the phasegen and tones benches had overpowered them. lo_run now reaches the gate through two inverters (lo_run_n and lo_run_buf, 4/8 um, PMOS L 0.18 um for leakage), which brings the block to 180 MOSFETs. The same deck then gave lo0 pulses from 28.6 ns and lo_run at 1.80 V. The phasegen bench now drives lo_run and precharge through 1 kohm too.
+
+The phasegen bench with the 1 kohm drive then started no arrival at ss_cold. lo_run_buf reached only 1.19 V and sync_in 0.47 V, because the master's NMOS keeper (2/0.3 um) still outweighed the buffer's PMOS and the gate's PMOS in series. That keeper is now 2/1.2 um, and the same deck started lo0 at ss_cold, ss_hot, tt and ff_hot.
