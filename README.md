@@ -20,9 +20,56 @@ The receiver wakes fast. A SystemVerilog sequencer on a 20 MHz clock releases th
 
 ## 1. Results at the typical corner
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/rx.toml` as run by `.ci/run` on a clean clone of this design at the typical corner (tt, 1.80 V, 27 C). Every figure is from the schematic, with junction areas and estimated wire loads, because no block is drawn yet. The name before the dot is the bench that made it.
 
-## 2. Sign-off
+| Figure | Value at tt | Limit |
+|---|---|---|
+| tones.cg_db, conversion gain to I against Vs / 2, tone at LO + 4 MHz | 23.82 dB | 20 dB min |
+| tones.cg_q_db, the same to Q | 23.80 dB | |
+| tones.s11_db | -24.2 dB | -10 dB max |
+| tones.iq_phase_deg, Q against I (Q leading) | 89.99 deg | 85 to 95 deg |
+| tones.iq_gain_db, Q against I | -0.01 dB | -0.5 to 0.5 dB |
+| tones.power_mw, active power | 26.17 mW | 27 mW max |
+| wake.cg_db, gain over the 250 ns after READY, from power-down | 23.82 dB | 20 dB min |
+| wake.ready_us, READY after the start of the run (WAKE at 60 ns) | 1.20 us | |
+| iip3.iip3_dbm, out-of-band, tones at LO + 20 and LO + 39 MHz | 8.20 dBm (2.18 dBm at ss_cold) | 0 dBm min (stretch) |
+| idle.settle_us, bias and TIA common mode within 10 mV, LO stopped | 0.507 us | 1 us max |
+| powerdown.idd_ua, clock held, 20 us | 0.0022 uA (1.02 uA at ff_hot) | 5 uA max |
+| bias_start.start_us, after a 10 us supply ramp | 0 us | 1 us max |
+| tia_loop.pm_deg and cm_pm_deg | 79.2 and 68.4 deg | 45 deg min |
+| sum_loop.pm_deg and cm_pm_deg | 86.3 and 70.4 deg | 45 deg min |
+| phasegen.gap_min_ps to gap_max_ps, 16 arrivals of lo_run | 20.5 to 25.4 ps | 15 to 40 ps |
+| phasegen.edge_max_ps, slowest switch-gate edge | 35.6 ps (46.4 ps at ss_hot) | 40 ps max |
+
+Over the five corners the conversion gain lies between 23.17 dB (ff_hot) and 23.88 dB (ss_cold), and S11 between -25.4 dB and -13.5 dB (ss_hot). The receiver holds 357 MOSFETs: the phase generator 180, four TIAs of 24, two summers of 24, the bias cell 25 and the switches 8. Rows still open, with their reasons, are listed in `signoff/pending`.
+
+## 2. Ports
+
+The macro has the following ports. Supplies are VDD and VSS, 1.62 to 1.98 V.
+
+| Port | Direction | Description |
+|---|---|---|
+| RFIN | in | RF input, 50 ohm, through an external 100 pF DC block; sits at VCM when awake |
+| CLKP, CLKN | in | Differential 1.26 GHz clock (4 x LO), CMOS levels, held in power-down (CLKP low, CLKN high) |
+| CLK20 | in | 20 MHz sequencer clock; may stop once WAKE is low, and must run when WAKE rises |
+| RST_N | in | Asynchronous reset of the sequencer, active low |
+| WAKE | in | High to receive; low clears the sequencer at once and powers the receiver down |
+| READY | out | High 6 CLK20 cycles after the LO starts |
+| IOUTP, IOUTN, QOUTP, QOUTN | out | Differential baseband I and Q, common mode VCM = VDD / 4, load 1 pF and 10 kohm each side |
+
+## 3. Wake-up sequence
+
+The sequencer steps through the states below on CLK20. WAKE is synchronised by two flip-flops before the first step.
+
+| Step | Cycles | bias_en | cmfb_en | precharge | lo_run | READY |
+|---|---|---|---|---|---|---|
+| Power-down | | 0 | 0 | 0 | 0 | 0 |
+| Bias with fast charge, outputs clamped to VSS | 8 | 1 | 0 | 0 | 0 | 0 |
+| CMFB on, all eight switches on | 6 | 1 | 1 | 1 | 0 | 0 |
+| LO running, baseband settling | 6 | 1 | 1 | 0 | 1 | 0 |
+| Receive | | 1 | 1 | 0 | 1 | 1 |
+
+## 4. Sign-off
 
 The project needs the `signoff` command of this machine. It runs every bench of `signoff/rx.toml` at the specification's corners and holds each figure to the locked limits in `signoff/rx.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason.
 
@@ -34,7 +81,7 @@ The tests (unit tests of the measurements, then `signoff run` on every configura
 
     make test
 
-## 3. Layout of the repository
+## 5. Layout of the repository
 
 The files are arranged as listed below.
 
