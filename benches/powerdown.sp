@@ -24,15 +24,7 @@ rrun    run_s lo_run 50
 rsrc    0 src 50
 cblock  src rfin 100p
 
-xdut    rfin clkp clkn bias_en cmfb_en precharge lo_run ioutp ioutn qoutp qoutn vdd 0 rx_top
-cloadip ioutp 0 1p
-cloadin ioutn 0 1p
-cloadqp qoutp 0 1p
-cloadqn qoutn 0 1p
-rloadip ioutp 0 10k
-rloadin ioutn 0 10k
-rloadqp qoutp 0 10k
-rloadqn qoutn 0 10k
+.include rx_dut.inc
 
 * the current is read from a transient, because a failed operating point
 * would fall back to one silently and could leave a latch undecided

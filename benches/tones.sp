@@ -43,24 +43,8 @@ vport   port rfin 0
 * ------------------------------------------------------------------------------
 * Receiver and output loads
 * ------------------------------------------------------------------------------
-* The amplifiers also hold a state with every baseband node near VDD, which
-* the wake sequence avoids by clamping. This bench starts from the operating
-* point, so it is pointed at the working state.
-.nodeset v(rfin)={vdd/4} v(xdut.rf)={vdd/4}
-.nodeset v(xdut.bb0)={vdd/4} v(xdut.bb1)={vdd/4} v(xdut.bb2)={vdd/4} v(xdut.bb3)={vdd/4}
-.nodeset v(xdut.bb4)={vdd/4} v(xdut.bb5)={vdd/4} v(xdut.bb6)={vdd/4} v(xdut.bb7)={vdd/4}
-.nodeset v(xdut.t0p)={vdd/4} v(xdut.t0n)={vdd/4} v(xdut.t1p)={vdd/4} v(xdut.t1n)={vdd/4}
-.nodeset v(xdut.t2p)={vdd/4} v(xdut.t2n)={vdd/4} v(xdut.t3p)={vdd/4} v(xdut.t3n)={vdd/4}
-.nodeset v(ioutp)={vdd/4} v(ioutn)={vdd/4} v(qoutp)={vdd/4} v(qoutn)={vdd/4}
-xdut    rfin clkp clkn bias_en cmfb_en precharge lo_run ioutp ioutn qoutp qoutn vdd 0 rx_top
-cloadip ioutp 0 1p
-cloadin ioutn 0 1p
-cloadqp qoutp 0 1p
-cloadqn qoutn 0 1p
-rloadip ioutp 0 10k
-rloadin ioutn 0 10k
-rloadqp qoutp 0 10k
-rloadqn qoutn 0 10k
+.include rx_working_point.inc
+.include rx_dut.inc
 
 .save v(emf) v(rfin) i(vport) v(ioutp) v(ioutn) v(qoutp) v(qoutn) i(vdd) v(vdd)
 .tran 20p 0.6u 0 20p

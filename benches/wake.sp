@@ -61,15 +61,7 @@ vport   port rfin 0
 * ------------------------------------------------------------------------------
 * Receiver and output loads
 * ------------------------------------------------------------------------------
-xdut    rfin clkp clkn bias_en cmfb_en precharge lo_run ioutp ioutn qoutp qoutn vdd 0 rx_top
-cloadip ioutp 0 1p
-cloadin ioutn 0 1p
-cloadqp qoutp 0 1p
-cloadqn qoutn 0 1p
-rloadip ioutp 0 10k
-rloadin ioutn 0 10k
-rloadqp qoutp 0 10k
-rloadqn qoutn 0 10k
+.include rx_dut.inc
 
 .save v(emf) v(ready) v(ioutp) v(ioutn)
 .tran 20p 1.5u 0 20p
