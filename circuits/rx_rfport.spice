@@ -16,12 +16,14 @@ xesdp pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=26
 * ------------------------------------------------------------------------------
 * Series resistor
 * ------------------------------------------------------------------------------
-* four res_high_po units of 10 x 1.2 um in parallel, about 20 ohm: takes half
-* the port resistance off the switch, so Zin moves less over PVT
-xrs0 pad rf vss sky130_fd_pr__res_high_po w=10 l=1.2
-xrs1 pad rf vss sky130_fd_pr__res_high_po w=10 l=1.2
-xrs2 pad rf vss sky130_fd_pr__res_high_po w=10 l=1.2
-xrs3 pad rf vss sky130_fd_pr__res_high_po w=10 l=1.2
+* six res_high_po units of 5.73 x 0.86 um in parallel, about 20 ohm: takes
+* half the port resistance off the switch, so Zin moves less over PVT
+xrs0 pad rf vss sky130_fd_pr__res_high_po w=5.73 l=0.86
+xrs1 pad rf vss sky130_fd_pr__res_high_po w=5.73 l=0.86
+xrs2 pad rf vss sky130_fd_pr__res_high_po w=5.73 l=0.86
+xrs3 pad rf vss sky130_fd_pr__res_high_po w=5.73 l=0.86
+xrs4 pad rf vss sky130_fd_pr__res_high_po w=5.73 l=0.86
+xrs5 pad rf vss sky130_fd_pr__res_high_po w=5.73 l=0.86
 
 * ------------------------------------------------------------------------------
 * Wire loads (estimates)

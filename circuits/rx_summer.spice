@@ -40,137 +40,137 @@ xmsource_n outn   ibias   vdd   vdd sky130_fd_pr__pfet_01v8     w=126  l=0.5  nf
 * Miller compensation: 0.6 pF, about 280 ohm cancels the right-half-plane zero
 xcc_p x1p  zp   sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 xcc_n x1n  zn   sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
-xrz_p   zp   outp vss sky130_fd_pr__res_high_po w=2 l=0.5
-xrz_n   zn   outn vss sky130_fd_pr__res_high_po w=2 l=0.5
+xrz_p   zp   outp vss sky130_fd_pr__res_high_po w=2.85 l=1.22
+xrz_n   zn   outn vss sky130_fd_pr__res_high_po w=2.85 l=1.22
 
 * ------------------------------------------------------------------------------
 * Summing resistors
 * ------------------------------------------------------------------------------
-* Unit W 1 um L 51 um, 16.9 kohm at tt: 17 in parallel give 1.0 kohm
+* Unit W 1.41 um L 72.37 um, 17.0 kohm at tt: 17 in parallel give 1.0 kohm
 
 * Weight-1 input
-xr1p_0  in1p sump vss sky130_fd_pr__res_high_po w=1 l=51
-xr1p_1  in1p sump vss sky130_fd_pr__res_high_po w=1 l=51
-xr1p_2  in1p sump vss sky130_fd_pr__res_high_po w=1 l=51
-xr1p_3  in1p sump vss sky130_fd_pr__res_high_po w=1 l=51
-xr1p_4  in1p sump vss sky130_fd_pr__res_high_po w=1 l=51
-xr1p_5  in1p sump vss sky130_fd_pr__res_high_po w=1 l=51
-xr1p_6  in1p sump vss sky130_fd_pr__res_high_po w=1 l=51
-xr1p_7  in1p sump vss sky130_fd_pr__res_high_po w=1 l=51
-xr1p_8  in1p sump vss sky130_fd_pr__res_high_po w=1 l=51
-xr1p_9  in1p sump vss sky130_fd_pr__res_high_po w=1 l=51
-xr1p_10 in1p sump vss sky130_fd_pr__res_high_po w=1 l=51
-xr1p_11 in1p sump vss sky130_fd_pr__res_high_po w=1 l=51
-xr1p_12 in1p sump vss sky130_fd_pr__res_high_po w=1 l=51
-xr1p_13 in1p sump vss sky130_fd_pr__res_high_po w=1 l=51
-xr1p_14 in1p sump vss sky130_fd_pr__res_high_po w=1 l=51
-xr1p_15 in1p sump vss sky130_fd_pr__res_high_po w=1 l=51
-xr1p_16 in1p sump vss sky130_fd_pr__res_high_po w=1 l=51
-xr1n_0  in1n sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xr1n_1  in1n sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xr1n_2  in1n sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xr1n_3  in1n sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xr1n_4  in1n sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xr1n_5  in1n sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xr1n_6  in1n sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xr1n_7  in1n sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xr1n_8  in1n sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xr1n_9  in1n sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xr1n_10 in1n sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xr1n_11 in1n sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xr1n_12 in1n sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xr1n_13 in1n sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xr1n_14 in1n sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xr1n_15 in1n sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xr1n_16 in1n sumn vss sky130_fd_pr__res_high_po w=1 l=51
+xr1p_0  in1p sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1p_1  in1p sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1p_2  in1p sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1p_3  in1p sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1p_4  in1p sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1p_5  in1p sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1p_6  in1p sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1p_7  in1p sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1p_8  in1p sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1p_9  in1p sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1p_10 in1p sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1p_11 in1p sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1p_12 in1p sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1p_13 in1p sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1p_14 in1p sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1p_15 in1p sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1p_16 in1p sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1n_0  in1n sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1n_1  in1n sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1n_2  in1n sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1n_3  in1n sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1n_4  in1n sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1n_5  in1n sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1n_6  in1n sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1n_7  in1n sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1n_8  in1n sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1n_9  in1n sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1n_10 in1n sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1n_11 in1n sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1n_12 in1n sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1n_13 in1n sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1n_14 in1n sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1n_15 in1n sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xr1n_16 in1n sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
 
 * First weight-w input
-xrap_0  inap sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrap_1  inap sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrap_2  inap sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrap_3  inap sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrap_4  inap sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrap_5  inap sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrap_6  inap sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrap_7  inap sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrap_8  inap sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrap_9  inap sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrap_10 inap sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrap_11 inap sump vss sky130_fd_pr__res_high_po w=1 l=51
-xran_0  inan sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xran_1  inan sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xran_2  inan sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xran_3  inan sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xran_4  inan sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xran_5  inan sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xran_6  inan sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xran_7  inan sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xran_8  inan sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xran_9  inan sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xran_10 inan sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xran_11 inan sumn vss sky130_fd_pr__res_high_po w=1 l=51
+xrap_0  inap sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrap_1  inap sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrap_2  inap sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrap_3  inap sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrap_4  inap sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrap_5  inap sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrap_6  inap sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrap_7  inap sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrap_8  inap sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrap_9  inap sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrap_10 inap sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrap_11 inap sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xran_0  inan sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xran_1  inan sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xran_2  inan sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xran_3  inan sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xran_4  inan sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xran_5  inan sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xran_6  inan sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xran_7  inan sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xran_8  inan sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xran_9  inan sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xran_10 inan sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xran_11 inan sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
 
 * Second weight-w input
-xrbp_0  inbp sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrbp_1  inbp sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrbp_2  inbp sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrbp_3  inbp sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrbp_4  inbp sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrbp_5  inbp sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrbp_6  inbp sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrbp_7  inbp sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrbp_8  inbp sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrbp_9  inbp sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrbp_10 inbp sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrbp_11 inbp sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrbn_0  inbn sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrbn_1  inbn sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrbn_2  inbn sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrbn_3  inbn sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrbn_4  inbn sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrbn_5  inbn sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrbn_6  inbn sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrbn_7  inbn sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrbn_8  inbn sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrbn_9  inbn sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrbn_10 inbn sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrbn_11 inbn sumn vss sky130_fd_pr__res_high_po w=1 l=51
+xrbp_0  inbp sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbp_1  inbp sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbp_2  inbp sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbp_3  inbp sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbp_4  inbp sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbp_5  inbp sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbp_6  inbp sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbp_7  inbp sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbp_8  inbp sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbp_9  inbp sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbp_10 inbp sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbp_11 inbp sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbn_0  inbn sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbn_1  inbn sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbn_2  inbn sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbn_3  inbn sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbn_4  inbn sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbn_5  inbn sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbn_6  inbn sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbn_7  inbn sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbn_8  inbn sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbn_9  inbn sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbn_10 inbn sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrbn_11 inbn sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
 
 * Feedback
-xrfp_0  outn sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrfp_1  outn sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrfp_2  outn sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrfp_3  outn sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrfp_4  outn sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrfp_5  outn sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrfp_6  outn sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrfp_7  outn sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrfp_8  outn sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrfp_9  outn sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrfp_10 outn sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrfp_11 outn sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrfp_12 outn sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrfp_13 outn sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrfp_14 outn sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrfp_15 outn sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrfp_16 outn sump vss sky130_fd_pr__res_high_po w=1 l=51
-xrfn_0  outp sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrfn_1  outp sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrfn_2  outp sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrfn_3  outp sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrfn_4  outp sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrfn_5  outp sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrfn_6  outp sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrfn_7  outp sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrfn_8  outp sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrfn_9  outp sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrfn_10 outp sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrfn_11 outp sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrfn_12 outp sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrfn_13 outp sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrfn_14 outp sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrfn_15 outp sumn vss sky130_fd_pr__res_high_po w=1 l=51
-xrfn_16 outp sumn vss sky130_fd_pr__res_high_po w=1 l=51
+xrfp_0  outn sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfp_1  outn sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfp_2  outn sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfp_3  outn sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfp_4  outn sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfp_5  outn sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfp_6  outn sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfp_7  outn sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfp_8  outn sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfp_9  outn sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfp_10 outn sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfp_11 outn sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfp_12 outn sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfp_13 outn sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfp_14 outn sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfp_15 outn sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfp_16 outn sump vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfn_0  outp sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfn_1  outp sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfn_2  outp sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfn_3  outp sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfn_4  outp sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfn_5  outp sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfn_6  outp sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfn_7  outp sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfn_8  outp sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfn_9  outp sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfn_10 outp sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfn_11 outp sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfn_12 outp sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfn_13 outp sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfn_14 outp sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfn_15 outp sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
+xrfn_16 outp sumn vss sky130_fd_pr__res_high_po w=1.41 l=72.37
 
 * 0.5 pF: feedback pole near 320 MHz, a lead in the loop only
 xcf_p outn sump sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
@@ -180,8 +180,8 @@ xcf_n outp sumn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * Common-mode feedback
 * ------------------------------------------------------------------------------
 * 20 kohm each, 0.1 pF across each to cancel the pole at the sense gate
-xrs_p   outp cm   vss sky130_fd_pr__res_high_po w=1 l=60
-xrs_n   outn cm   vss sky130_fd_pr__res_high_po w=1 l=60
+xrs_p   outp cm   vss sky130_fd_pr__res_high_po w=0.69 l=41.07
+xrs_n   outn cm   vss sky130_fd_pr__res_high_po w=0.69 l=41.07
 xcs_p outp cm   sky130_fd_pr__cap_mim_m3_1 w=7.1  l=7.1
 xcs_n outn cm   sky130_fd_pr__cap_mim_m3_1 w=7.1  l=7.1
 * W 21.7 um: a quarter of the tail, trimmed to put the outputs within 5 mV

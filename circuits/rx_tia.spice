@@ -42,25 +42,32 @@ xmsource_n outn   ibias   vdd   vdd sky130_fd_pr__pfet_01v8     w=216  l=0.5  nf
 * ss_cold falls away.
 xcc_p x1p  zp  sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 xcc_n x1n  zn  sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
-xrz_p zp   outp vss sky130_fd_pr__res_high_po w=2 l=4
-xrz_n zn   outn vss sky130_fd_pr__res_high_po w=2 l=4
+xrz_p zp   outp vss sky130_fd_pr__res_high_po w=2.85 l=6.2
+xrz_n zn   outn vss sky130_fd_pr__res_high_po w=2.85 l=6.2
 
 * ------------------------------------------------------------------------------
 * Feedback
 * ------------------------------------------------------------------------------
-* W 3 um L 15.4 um: 1.80 kohm at tt
-xrf_p outp inn  vss sky130_fd_pr__res_high_po w=3 l=15.4
-xrf_n outn inp  vss sky130_fd_pr__res_high_po w=3 l=15.4
-* 5.5 pF: Rf Cf pole 16 MHz at tt, 12.2 MHz at ss_hot (res and cap high)
-xcf_p outp inn sky130_fd_pr__cap_mim_m3_1 w=52.5 l=52.5
-xcf_n outn inp sky130_fd_pr__cap_mim_m3_1 w=52.5 l=52.5
+* W 2.85 um L 14.57 um: 1.80 kohm at tt
+xrf_p outp inn  vss sky130_fd_pr__res_high_po w=2.85 l=14.57
+xrf_n outn inp  vss sky130_fd_pr__res_high_po w=2.85 l=14.57
+* 2 x 2 MIM units of 26.25 um, 5.5 pF: Rf Cf pole 16 MHz at tt, 12.2 MHz
+* at ss_hot (res and cap high)
+xcf_p0 outp inn sky130_fd_pr__cap_mim_m3_1 w=26.25 l=26.25
+xcf_p1 outp inn sky130_fd_pr__cap_mim_m3_1 w=26.25 l=26.25
+xcf_p2 outp inn sky130_fd_pr__cap_mim_m3_1 w=26.25 l=26.25
+xcf_p3 outp inn sky130_fd_pr__cap_mim_m3_1 w=26.25 l=26.25
+xcf_n0 outn inp sky130_fd_pr__cap_mim_m3_1 w=26.25 l=26.25
+xcf_n1 outn inp sky130_fd_pr__cap_mim_m3_1 w=26.25 l=26.25
+xcf_n2 outn inp sky130_fd_pr__cap_mim_m3_1 w=26.25 l=26.25
+xcf_n3 outn inp sky130_fd_pr__cap_mim_m3_1 w=26.25 l=26.25
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback
 * ------------------------------------------------------------------------------
 * 20 kohm each, 0.15 pF across each to cancel the pole at the sense gate
-xrs_p outp cm   vss sky130_fd_pr__res_high_po w=1 l=60
-xrs_n outn cm   vss sky130_fd_pr__res_high_po w=1 l=60
+xrs_p outp cm   vss sky130_fd_pr__res_high_po w=0.69 l=41.07
+xrs_n outn cm   vss sky130_fd_pr__res_high_po w=0.69 l=41.07
 xcs_p outp cm  sky130_fd_pr__cap_mim_m3_1 w=8.7  l=8.7
 xcs_n outn cm  sky130_fd_pr__cap_mim_m3_1 w=8.7  l=8.7
 * W 37 um: a quarter of the tail, trimmed to put the outputs within 3 mV of
