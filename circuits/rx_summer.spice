@@ -184,12 +184,14 @@ xrs_p   outp cm   vss sky130_fd_pr__res_high_po w=0.69 l=41.07
 xrs_n   outn cm   vss sky130_fd_pr__res_high_po w=0.69 l=41.07
 xcs_p outp cm   sky130_fd_pr__cap_mim_m3_1 w=7.1  l=7.1
 xcs_n outn cm   sky130_fd_pr__cap_mim_m3_1 w=7.1  l=7.1
-* W 21.7 um: a quarter of the tail, trimmed to put the outputs within 5 mV
-* of vcm at every corner
+* W 21.7 um: a quarter of the tail. The outputs sit from -5.6 mV (ff_hot) to
+* +3.5 mV (ss_cold) off vcm in sum_loop
 xmcmtail   ctail  ibias   vdd   vdd sky130_fd_pr__pfet_01v8     w=21.7 l=0.5  nf=4  ad=3.15 as=4.72 pd=1.16 ps=12.8
-* lvt, W 9 um: 4 uA/um, gm/ID 8 keeps the common-mode loop gain down
-xmcmsense  cmfb   cm      ctail vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=0.5  nf=2  ad=1.3  as=2.61 pd=0.58 ps=10.2
-xmcmref    cmdump vcm     ctail vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=0.5  nf=2  ad=1.3  as=2.61 pd=0.58 ps=10.2
+* lvt, W 18 um, gm/ID near 10. With 9 um (gm/ID 8) the outputs sat 10.5 mV
+* below vcm at sf, 1.98 V and 85 C, and the common-mode margin falls only to
+* about 60 deg at 18 um
+xmcmsense  cmfb   cm      ctail vdd sky130_fd_pr__pfet_01v8_lvt w=18   l=0.5  nf=4  ad=2.61 as=3.92 pd=1.16 ps=12.6
+xmcmref    cmdump vcm     ctail vdd sky130_fd_pr__pfet_01v8_lvt w=18   l=0.5  nf=4  ad=2.61 as=3.92 pd=1.16 ps=12.6
 * W 7 um: loads mirror it 4 x, dummy keeps the pair's Vds equal
 xmcmdiode  cmfb   cmfb    vss   vss sky130_fd_pr__nfet_01v8_lvt w=7    l=0.3  nf=1  ad=2.03 as=2.03 pd=7.58 ps=7.58
 xmcmdump   cmdump cmdump  vss   vss sky130_fd_pr__nfet_01v8_lvt w=7    l=0.3  nf=1  ad=2.03 as=2.03 pd=7.58 ps=7.58

@@ -2,13 +2,13 @@
 
 ## 1. Design
 
-The phase generator turns the differential 1.26 GHz clock into eight non-overlapping pulses at 315 MHz, each 12.5 % of the LO period, and drives the eight gates of rx_switches with them. Two two-stage Johnson counters make eight 50 % phases. Counter A, clocked on CLKP rising, gives phase0, phase2, phase4 and phase6. Counter B, clocked on CLKN rising, gives phase1, phase3, phase5 and phase7 half a clock later. Output lo_k is phase_k and phase_(k+5), where phase_(k+5) is the inverse of phase_(k+1), so lo_k rises 396.8 ps after lo_(k-1) in the cyclic order 0 to 7.
+The phase generator turns the differential 1.26 GHz clock into eight non-overlapping pulses at 315 MHz, each 12.5 % of the LO period, and drives the eight gates of rx_switches with them. Two two-stage Johnson counters make eight 50 % phases. Counter A, clocked on CLKP rising, counts and gives phase0, phase2, phase4 and phase6. Counter B, clocked on CLKN rising, gives phase1, phase3, phase5 and phase7 half a clock later. B's flops take their data from A's inverse master nodes instead of from B's own outputs, so B repeats A's state half a clock later and can never hold a count of its own. Output lo_k is phase_k and phase_(k+5), where phase_(k+5) is the inverse of phase_(k+1), so lo_k rises 396.8 ps after lo_(k-1) in the cyclic order 0 to 7.
 
-Each flip-flop is a C2MOS master that feeds two C2MOS slaves, one from the master node and one from its inverse. Both outputs therefore switch on the same clock edge, and the inverse settles while the master is open. The clock receivers are NAND and NOR gates driven straight from the pins. They act as inverters while a counter runs and hold its clocks with the masters shut and the slaves open while it is held.
+Each flip-flop is a C2MOS master that feeds two C2MOS slaves, one from the master node and one from its inverse. Both outputs therefore switch on the same clock edge, and the inverse settles while the master is open. A's masters hold while CLKP is high, which is when B's masters are open, so B samples a node that stands still. The clock receivers are NAND and NOR gates driven straight from the pins. They act as inverters while the counters run and hold the clocks with the masters shut and the slaves open while they are held.
 
 Each lo_k is formed by an AOI gate and one inverter into the switch gate. A pulse starts through the two-high NMOS stack of the AOI and ends through one input PMOS, which is the stronger side. The difference sets the non-overlap gap, so the gap scales with the speed of the corner.
 
-A static master-slave flop on CLKP samples lo_run and releases counter A (run_a). A C2MOS flop on CLKN samples run_a half a clock later and releases counter B (run_b), so both counters start in step wherever lo_run lands in the clock cycle. While held, every master node is pulled high and every flop sits at state 0. Flop b2 forms its inverse through a NAND with run_a, so phase7 also sits low and all eight outputs are low. phase7 rises when counter A is released, and lo7 gives one start pulse before lo0.
+Two static master-slave flops on CLKP synchronise lo_run and release both counters with run_a, just after a CLKP edge. While held, every master node is pulled high and every flop sits at state 0. Flop b2 forms its inverse through a NAND with run_a, so phase7 also sits low and all eight outputs are low. phase7 rises at the CLKN edge after release, and lo7 gives one start pulse before lo0.
 
 ## 2. Ports
 
@@ -30,46 +30,40 @@ The outputs follow the two controls as below.
 |---|---|---|
 | low | low | All low (power-down, every storage node at a rail) |
 | low | high | All high |
-| high | either | Running. The first lo0 pulse follows lo_run by 1.2 to 1.9 ns at tt |
+| high | either | Running. The first lo0 pulse follows lo_run by two to three clock periods |
 
-lo_run low clears both start flops at once, whether the clock runs or not. The stop is therefore asynchronous and cuts the running pulse. A runt of up to 180 ps can follow on another output, because the two counters are cleared through different paths.
+lo_run low clears both synchroniser flops at once, whether the clock runs or not, and run_a holds both counters. The stop is therefore asynchronous and cuts the running pulse, which the receiver only does on its way to power-down.
 
 ## 4. Implementation
 
-The block contains 178 MOSFETs against a budget of 180, grouped as follows.
+The block contains 194 MOSFETs, grouped as follows.
 
 | Group | MOSFETs | Content |
 |---|---|---|
 | Control | 8 | lo_run and precharge inverters, force_high NOR |
-| Start synchroniser | 16 | Static master-slave flop with clears, run_a and run_a_n inverters |
-| Handoff flop | 12 | C2MOS flop on CLKN with forced nodes, run_b_n inverter |
+| Start synchroniser | 30 | Two static master-slave flops with clears, run_a and run_a_n inverters |
 | Clock receivers | 16 | One NAND and one NOR per counter |
-| Johnson counters | 62 | Four flops of 15 MOSFETs, flop b2 with a NAND (17) |
+| Johnson counters | 64 | Four flops of 15 MOSFETs, flop b2 with a NAND (17) |
 | Gating and drivers | 64 | Eight AOI gates and eight inverters |
+| Load balance | 12 | Gate dummies on the six phases that drive no master |
 
-Four phases also drive a master input, so the other four carry a MIM capacitor of about 10 fF in its place. Every PMOS that blocks VDD in power-down has L 0.17 or 0.18 um, because a 0.15 um pfet_01v8 leaks about 44 nA per um at ff_hot against 0.15 nA per um at 0.18 um. The flip-flop, gate and first-driver devices are at least 2 um (NMOS) and 4 um (PMOS) wide.
+phase0 and phase6 drive a master input each, so the other six phases carry a dummy of the same gate area (an 8 um PMOS and a 4 um NMOS with source and drain on their rails), which tracks the master's load over corners. Every PMOS that blocks VDD in power-down has L 0.17 or 0.18 um, because a 0.15 um pfet_01v8 leaks about 44 nA per um at ff_hot against 0.15 nA per um at 0.18 um. The flip-flop, gate and first-driver devices are at least 2 um (NMOS) and 4 um (PMOS) wide, and every device wider than 10 um is split into fingers of 8 um or less, with junction areas to match.
 
 ## 5. Results
 
-The phasegen testbench gives the figures below with the 48 um switch bank as load. They come from the schematic netlist (no extraction), one `signoff sim` run of the full testbench per corner in designer mode. Each corner covers 16 lo_run arrivals spread over one clock period, judged from the start pulse over three LO periods.
+The phasegen testbench gives the figures below with the 48 um switch bank as load. They come from the schematic netlist, one `signoff sim` run of the full testbench per corner, each covering 16 lo_run arrivals spread over one clock period, judged from the start pulse over three LO periods.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Requirement |
 |---|---|---|---|---|---|---|
 | Order errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | Overlaps | 0 | 0 | 0 | 0 | 0 | 0 |
-| Gap, min (ps) | 20.7 | 26.0 | 22.3 | 15.9 | 16.3 | 15 |
-| Gap, max (ps) | 25.4 | 38.9 | 31.1 | 21.5 | 20.7 | 40 |
-| Duty cycle (%) | 11.7 to 11.9 | 11.3 to 11.7 | 11.6 to 11.8 | 11.8 to 12.0 | 11.8 to 12.0 | none set |
-| Edge 10 to 90 %, max (ps) | 35.7 | 39.8 | 46.4 | 33.4 | 26.2 | 40 at ss_cold |
-| Supply current, running (mA) | 4.09 | 3.44 | 3.68 | 5.06 | 4.49 | about 2.4 at tt |
+| Gap, min (ps) | 21.2 | 29.6 | 25.2 | 16.7 | 15.6 | 15 |
+| Gap, max (ps) | 28.5 | 38.8 | 33.7 | 22.9 | 21.4 | 40 |
+| Duty cycle (%) | 11.6 to 11.9 | 11.2 to 11.6 | 11.5 to 11.8 | 11.8 to 12.0 | 11.8 to 12.0 | none set |
+| Edge 10 to 90 %, max (ps) | 34.5 | 39.0 | 45.2 | 32.3 | 25.6 | 40 |
+| Supply current, running (mA) | 3.82 | 3.19 | 3.40 | 4.89 | 4.35 | about 2.4 at tt |
 
-Separate runs of copies of the testbench gave the following results.
-
-| Check | Corner | Result |
-|---|---|---|
-| Clock at 1.6 GHz, two arrivals | ss_cold | No order errors, but 6 overlaps and gaps of -6.6 to 65 ps |
-| CLKN advanced by 97 ps, so the handoff has 300 ps, 16 arrivals | ss_cold | No order errors (gaps not judged, counter B is shifted) |
-| Power-down current, 38 to 48 ns after the clock stops | ff_hot | 1.04 uA, still falling slowly |
+The same bench at the kit's skewed corners and at the crossings of supply, temperature and passives is in "Crossed and skewed corners". The start is clean at all of them.
 
 ## 6. Testbench and measurement
 
@@ -90,18 +84,15 @@ The post script benches/phasegen.py reads that file and prints the figures below
 
 Only the start pulse and the next three LO periods (25 pulses) of each arrival are judged. tests/test_phasegen.py checks the script on synthetic waveforms with known gaps, swapped phases, an overlap, unequal gaps in both orders, short arrivals and bad files.
 
-The smallest gap at ss_cold (26.0 ps) is the one from the start pulse to lo0. The steady gaps there lie between 29 and 39 ps.
+The smallest gap at the fast corners is the one from the start pulse to lo0, about 3 ps below the steady gaps into lo0.
 
 ## 7. Limitations
 
-The supply current while running is about 4.1 mA at tt against a budget of 2.4 mA. Measured with one supply per section at tt, it splits into 0.97 mA for the clock receivers, 1.23 mA for the counters, 1.28 mA for the AOI gates and 0.62 mA for the drivers, whose load includes the switch gates. The driver (96 um PMOS) must give 40 ps edges at ss_cold, and the AOI and slaves that drive it switch about 150 fF per phase.
+The supply current while running is about 3.8 mA at tt against a budget of 2.4 mA. The clock receivers, which drive the large slave clock devices of four flops, draw about a quarter of it, and the AOI gates and drivers, which switch about 150 fF per phase and the switch gates, draw most of the rest. Smaller designs were simulated and none kept every figure of this one. They are described in "Phase generator: failures met and fixed", sections 9 to 11.
 
-Smaller designs were simulated and none kept every figure of this one. A NAND gate with a shared precharge header and scaled-down slaves drew 2.7 mA at tt, but its edges grew to 40 ps at tt and 54 ps at ss_hot, because the rising edge at the switch waits for lo_k_n, which falls in 84 to 128 ps through the NMOS stack. Transmission-gate slaves halve the clock receiver current. A NOR gate on the slave nodes followed by a pre-driver gave edges of 36 to 39 ps at the ss corners for 2.4 to 2.9 mA at tt, but the pulse start is then sensed by a series PMOS and the gap at ss_hot stayed 16 to 20 ps above that at ss_cold, so it could not be held within 15 to 40 ps at both. They are described in "Phase generator: failures met and fixed", sections 9 to 11.
+The rising edges are slower at ss_hot (45.2 ps) than at ss_cold (39.0 ps). The driver PMOS loses more drive to heat than to cold at 1.62 V, and a wider driver loads the AOI so that the ss_cold edge got no faster in trials. The edge row stands unmet in `signoff/pending` with this figure.
 
-The gap range is held by 1 ps at ss_cold and ff_hot. Three splits of 2 to 3 ps each remain between the transitions (counter A against B, master against MIM load, and the two slaves of a flop), and the latter two change sign between the slow and fast corners.
+The gap comes from a race between the AOI's NMOS stack and its PMOS, so it follows the skew of the process: at sf, 1.62 V and -40 C it reaches 48.6 ps. The gap range at the locked corners is held by about 1 ps at ss_cold and ff_cold, and the smallest gap at the fast corners is the one from the start pulse into lo0.
 
-The rising edges are slower at ss_hot (46.4 ps) than at ss_cold (39.8 ps), where the 40 ps requirement is set. The driver PMOS loses more drive to heat than to cold at 1.62 V, and a wider driver loads the AOI so that the ss_cold edge got no faster in trials.
+The first synchroniser flop has a whole clock period to resolve when lo_run lands on its edge, so only a start later by one clock follows, never a wrong count.
 
-At 1.6 GHz and ss_cold the counters keep their order, but the gaps spread from -6.6 to 65 ps. The master and its inverse only just settle within the half period since the slave inputs got longer PMOS against leakage. A master of 5/10 um and an inverse of 4/8 um cleared this (gaps 29.6 to 40.7 ps at 1.6 GHz), but moved the gap at ff_hot to 14.1 ps at 1.26 GHz, so they were not kept.
-
-The start synchroniser is a single flop. When lo_run lands within a few picoseconds of its decision point, it has about 250 ps at ss_cold to resolve before the handoff flop samples it.

@@ -51,3 +51,19 @@ Gating the slave nodes with a NOR gate, followed by a pre-driver and the driver,
 The first wake run at tt with the sequencer in d_cosim reached READY at 1.20 us, but the I output carried no tone (cg_db -219 dB). A deck of the phase generator and switch bank alone, with lo_run and precharge driven through 1 kohm as a standard-cell output drives them, gave no lo0 pulse after lo_run rose, and lo_run itself stopped at 1.26 V. The synchroniser's master transmission gate took lo_run straight from the pin, so the master clear and keeper held sync_in low and pulled the 1 kohm driver down with it. The 50 ohm sources of the phasegen and tones benches had overpowered them. lo_run now reaches the gate through two inverters (lo_run_n and lo_run_buf, 4/8 um, PMOS L 0.18 um for leakage), which brings the block to 180 MOSFETs. The same deck then gave lo0 pulses from 28.6 ns and lo_run at 1.80 V. The phasegen bench now drives lo_run and precharge through 1 kohm too.
 
 The phasegen bench with the 1 kohm drive then started no arrival at ss_cold. lo_run_buf reached only 1.19 V and sync_in 0.47 V, because the master's NMOS keeper (2/0.3 um) still outweighed the buffer's PMOS and the gate's PMOS in series. That keeper is now 2/1.2 um, and the same deck started lo0 at ss_cold, ss_hot, tt and ff_hot.
+
+## 13. Counter B one count off at fs, 1.62 V and -40 C
+
+With fs transistors at 1.62 V and -40 C (res and cap high), the full phasegen bench counted 23 order errors and 13 overlaps, with pulses up to 36.6 % wide. Counter B ran its own Johnson count, released by a CLKN flop that sampled run_a, and for some arrival phases the release came one clock late, so B kept the wrong count for good. Counter B no longer counts. Its two flops sample the inverse master nodes of a1 and a2 on CLKN, so B repeats A's state half a clock later whatever the start, and both clock gates are released by run_a. The handoff flop is gone. The same corner then gave no order error and no overlap.
+
+## 14. Counter B sampling A's phases missed the half clock at ss_cold
+
+A first version had B's masters sample phase4 and phase2. B's masters are open while CLKP is high, which is exactly when A's slaves move those phases, so at ss_cold the phase, the master and its inverse had to settle within one half clock. They did not, and the bench counted 96 overlaps with gaps from -48 to 120 ps. B now samples the inverse master nodes of A, which hold still while CLKP is high, and the inverse inverters of a1 and a2 were widened to 4/8 um for the added load.
+
+## 15. Late run_a from a single synchroniser flop
+
+With B slaved, fs at 1.62 V and 85 C gave one overlap of 80 ps in 16 arrivals, between the lo7 start pulse and lo0. lo_run had landed near a CLKP edge, the single synchroniser flop resolved late, and run_a rose after CLKP had fallen, so counter A's masters opened part way into their half clock. A second static flop now follows the first, so run_a always rises just after CLKP, and the first flop gets a whole clock to resolve. The block grew to 194 MOSFETs.
+
+## 16. Gap spread between the slaves of a flop
+
+With B slaved, the gap into lo4 (phase4 rising, phase0 falling) read 40.9 ps at ss_cold, against 34 to 37 ps for most transitions, because the two slaves of a flop are not quite equal under their loads. The PMOS that ends a pulse was trimmed in three gates (lo1, lo3, lo4). Each such device also loads the phase that drives it, so a trim moves two gaps, and widening the one in lo7 lowered the gap into lo0 rather than raising it. Runs of the full bench at ss_cold and ff_cold after each step set the widths.
