@@ -9,9 +9,13 @@ BUILD   := build
 RTL     := rtl/rx_sequencer.sv rtl/rx_sequencer_cosim.sv
 VVP     := $(BUILD)/rtl/rx_sequencer.vvp
 
-.PHONY: all rtl test unit signoff tones sim clean
+.PHONY: all rtl layout test unit signoff tones sim clean
 
-all: rtl
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS   := rx_switches rx_tia
+LAYOUT  := $(CELLS:%=$(BUILD)/layout/%.gds)
+
+all: rtl layout
 
 # ------------------------------------------------------------------------------
 # Sequencer for the co-simulated benches
@@ -23,16 +27,49 @@ $(VVP): $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+layout: $(LAYOUT)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	test -s $@
+
+# Magic's extraction, matched against the schematic, then its fingers folded
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+FOLDED    := $(CELLS:%=$(BUILD)/extracted/%.folded.spice)
+
+.PHONY: extract
+extract: $(FOLDED)
+
+$(EXTRACTED): $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds circuits/%.spice
+	signoff extract signoff/core.toml $*
+	test -s $@
+
+$(FOLDED): $(BUILD)/extracted/%.folded.spice: $(BUILD)/extracted/%.spice layout/fold.py
+	$(PYTHON) layout/fold.py $< $@
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit $$?; \
-	done
+# The configurations run side by side; each log is printed when all are done.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: rtl extract
+	@mkdir -p $(BUILD)/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config >$(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat $(BUILD)/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 test: rtl unit signoff
 

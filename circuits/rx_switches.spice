@@ -9,8 +9,8 @@
 * ------------------------------------------------------------------------------
 * Switches
 * ------------------------------------------------------------------------------
-* lvt, W 48 um, L 0.15 um: about 22 ohm at tt and 30 ohm at ss_cold with the
-* gate at VDD and both ends at VCM; 8 fingers of 6 um keep the gate short
+* lvt, W 48 um, L 0.15 um: 21 ohm at tt and 34 ohm at ss_hot, the worst
+* corner, with the gate at VDD and both ends at VCM; 8 fingers of 6 um
 xsw0 rf lo0 bb0 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.70 pd=2.32 ps=13.16
 xsw1 rf lo1 bb1 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.70 pd=2.32 ps=13.16
 xsw2 rf lo2 bb2 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.70 pd=2.32 ps=13.16
@@ -105,19 +105,5 @@ xc7_5 bb7 vss sky130_fd_pr__cap_mim_m3_1 w=28.67 l=28.67
 xc7_6 bb7 vss sky130_fd_pr__cap_mim_m3_1 w=28.67 l=28.67
 xc7_7 bb7 vss sky130_fd_pr__cap_mim_m3_1 w=28.67 l=28.67
 xc7_8 bb7 vss sky130_fd_pr__cap_mim_m3_1 w=28.67 l=28.67
-
-* ------------------------------------------------------------------------------
-* Wire loads (estimates)
-* ------------------------------------------------------------------------------
-* RF star to the eight drains, about 150 um of metal 4
-cw_rf rf vss 30f
-cw_bb0 bb0 vss 10f
-cw_bb1 bb1 vss 10f
-cw_bb2 bb2 vss 10f
-cw_bb3 bb3 vss 10f
-cw_bb4 bb4 vss 10f
-cw_bb5 bb5 vss 10f
-cw_bb6 bb6 vss 10f
-cw_bb7 bb7 vss 10f
 
 .ends rx_switches

@@ -11,8 +11,9 @@
 * ------------------------------------------------------------------------------
 * W 6 um: 3.3 uA/um, ibias sits at 0.33 V at ss_cold and 0.62 V at tt
 xmdiode    ibias  ibias   vdd   vdd sky130_fd_pr__pfet_01v8     w=6    l=0.5  nf=1  ad=1.74 as=1.74 pd=6.58 ps=6.58
-* W 148 um: 0.45 mA, ratio raised from 22 x for the tail's lower Vsd
-xmtail     tail   ibias   vdd   vdd sky130_fd_pr__pfet_01v8     w=148  l=0.5  nf=12 ad=21.5 as=25   pd=3.48 ps=28.7
+* W 148 um: 0.45 mA, ratio raised from 22 x for the tail's lower Vsd; 16
+* fingers of 9.25 um as drawn, the finger width of the CMFB tail
+xmtail     tail   ibias   vdd   vdd sky130_fd_pr__pfet_01v8     w=148  l=0.5  nf=16 ad=21.5 as=24.1 pd=4.64 ps=23.7
 
 * ------------------------------------------------------------------------------
 * Input stage
@@ -70,8 +71,8 @@ xrs_p outp cm   vss sky130_fd_pr__res_high_po w=0.69 l=41.07
 xrs_n outn cm   vss sky130_fd_pr__res_high_po w=0.69 l=41.07
 xcs_p outp cm  sky130_fd_pr__cap_mim_m3_1 w=8.7  l=8.7
 xcs_n outn cm  sky130_fd_pr__cap_mim_m3_1 w=8.7  l=8.7
-* W 37 um: a quarter of the tail, trimmed to put the outputs within 3 mV of
-* vcm at every corner
+* W 37 um: a quarter of the tail. The outputs sit from -7.8 mV (ff_hot) to
+* -1.8 mV (ss_cold) off vcm in tia_loop
 xmcmtail   ctail  ibias   vdd   vdd sky130_fd_pr__pfet_01v8     w=37   l=0.5  nf=4  ad=5.36 as=8.05 pd=1.16 ps=20.2
 * lvt, W 14 um: 4 uA/um, gm/ID 8 keeps the common-mode loop gain down
 xmcmsense  cmfb   cm      ctail vdd sky130_fd_pr__pfet_01v8_lvt w=14   l=0.5  nf=2  ad=2.03 as=4.06 pd=0.58 ps=15.2
@@ -98,16 +99,5 @@ xmoffdump  cmdump clamp   vss   vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf
 xmoffbias  ibias  bias_en vdd   vdd sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmoff_p    x1p    bias_en vdd   vdd sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmoff_n    x1n    bias_en vdd   vdd sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=1.58 ps=1.58
-
-* ------------------------------------------------------------------------------
-* Wire loads (estimates)
-* ------------------------------------------------------------------------------
-cw_inp  inp  vss 20f
-cw_inn  inn  vss 20f
-cw_outp outp vss 30f
-cw_outn outn vss 30f
-cw_x1p  x1p  vss 10f
-cw_x1n  x1n  vss 10f
-cw_cm   cm   vss 5f
 
 .ends rx_tia
