@@ -1,0 +1,127 @@
+# ------------------------------------------------------------------------------
+# __main__.py  model bench: block runs, then the equations
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from . import ModelError
+from . import blocks as runs
+from . import harmonics as hr
+
+SETTLE_LIMIT = 1e-3          # period-to-period change against the fundamental
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def rejections(coefficients, weights, transimpedance):
+    lo = hr.effective_lo(hr.path_weights(weights, transimpedance), coefficients)
+    return {n: hr.rejection_db(lo, n) for n in (3, 5)}
+
+
+def evaluate(blocks, table=None):
+    """Every figure of the model from one corner's block results, as {name: value}."""
+    period = 1 / runs.LO_HZ
+    volts = hr.gate_samples(blocks.time, blocks.gates, runs.WINDOW_S, period, runs.PERIODS)
+    waves = hr.path_conductance(volts, blocks.sweep, blocks.conductance)
+    if np.abs(waves).max() == 0:
+        raise ModelError("no switch conducts in the window")
+    settling = hr.settling_error(waves, runs.PERIODS)
+    if not settling < SETTLE_LIMIT:
+        raise ModelError(f"the LO is still settling: path coefficients move by {settling:.2e} "
+                         f"of the fundamental from one period to the next")
+    coefficients = hr.fourier(waves)
+    if np.abs(coefficients[:, 0]).min() == 0:
+        raise ModelError("a path has no fundamental")
+    drivers = hr.fourier(hr.path_conductance(volts, blocks.sweep, hr.ideal_switches(blocks.conductance)))
+    switches = hr.fourier(hr.path_conductance(hr.ideal_gates(volts), blocks.sweep, blocks.conductance))
+
+    transimpedance = blocks.transimpedance
+    if not np.all(np.isfinite(transimpedance)) or np.abs(np.diag(transimpedance)).min() == 0:
+        raise ModelError("a TIA has no transimpedance")
+    ideal_lo = hr.ideal_coefficients(coefficients)
+    ideal_tia = hr.ideal_transimpedance(transimpedance)
+
+    figures, parts, weights = {}, {}, {}
+    for output in ("I", "Q"):
+        measured = hr.summer_weights(transimpedance, blocks.outputs[output])
+        ideal = hr.ideal_weights(measured, output)
+        weights[output] = measured
+        parts[output] = {
+            "": rejections(coefficients, measured, transimpedance),
+            "lo": rejections(coefficients, ideal, ideal_tia),
+            "pg": rejections(drivers, ideal, ideal_tia),
+            "sw": rejections(switches, ideal, ideal_tia),
+            "tia": rejections(ideal_lo, ideal, transimpedance),
+            "sum": rejections(ideal_lo, measured, ideal_tia)}
+
+    # rejection, worse of I and Q
+    for n in (3, 5):
+        for part in ("", "lo", "pg", "sw", "tia", "sum"):
+            name = f"hr{n}_{part}_db".replace("__", "_")
+            figures[name] = min(parts["I"][part][n], parts["Q"][part][n])
+        figures[f"hr{n}_i_db"] = parts["I"][""][n]
+        figures[f"hr{n}_q_db"] = parts["Q"][""][n]
+
+    # spreads of the per-path parameters
+    delays = hr.path_delays(coefficients, period)
+    diagonal = np.diag(transimpedance)
+    ratios = np.array([weights["I"][1] / weights["I"][0], -weights["I"][3] / weights["I"][0],
+                       weights["Q"][1] / weights["Q"][2], weights["Q"][3] / weights["Q"][2]])
+    ratio_errors = np.abs(ratios) / hr.W_DESIGN - 1
+    figures["lo_delay_sigma_ps"] = np.std(delays, ddof=1) * 1e12
+    figures["lo_gain_sigma_pct"] = hr.relative_spread(coefficients[:, 0]) * 100
+    figures["tia_gain_sigma_pct"] = hr.relative_spread(diagonal) * 100
+    figures["tia_phase_sigma_deg"] = np.degrees(np.std(np.angle(diagonal), ddof=1))
+    figures["sum_ratio_rms_pct"] = math.sqrt(np.mean(ratio_errors ** 2)) * 100
+
+    if table:
+        table.write("path  delay_ps  lo_gain_pct  g_on_ms\n")
+        gains = np.abs(coefficients[:, 0]) / np.abs(coefficients[:, 0]).mean() - 1
+        for k in range(hr.PATHS):
+            table.write(f"{k:4d}  {delays[k] * 1e12:8.3f}  {gains[k] * 100:11.4f}  {waves[k].max() * 1e3:7.3f}\n")
+        table.write("tia  gain_ohm  phase_deg\n")
+        for k in range(hr.TIAS):
+            table.write(f"{k:3d}  {abs(diagonal[k]):8.2f}  {np.degrees(np.angle(diagonal[k])):9.4f}\n")
+        table.write("summer  w_ratio_error_pct\n")
+        for name, error in zip(("I.in_a", "I.in_b", "Q.in_a", "Q.in_b"), ratio_errors):
+            table.write(f"{name:6s}  {error * 100:8.4f}\n")
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model")
+    parser.add_argument("--results", help="a folder of block results to evaluate, with no simulation")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.results:
+            folder, cpu = args.results, None
+        else:
+            folder, cpu = runs.run_from_environment()
+        figures = evaluate(runs.read_blocks(folder), table=sys.stderr)
+    except (ModelError, np.linalg.LinAlgError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    if not all(map(math.isfinite, figures.values())):
+        print("model: a figure is not a number", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    if cpu is not None:
+        print(f"sim_cpu_s = {cpu:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+model: switch on-conductance
+* ------------------------------------------------------------------------------
+* switches.sp  second circuit of the model's block runs
+* ------------------------------------------------------------------------------
+* Loaded by blocks.sp into the same ngspice process. Every circuit load
+* reseeds the random generator from the header's seed option, so each circuit
+* gets a seed of its own ahead of the header (the first seed option wins).
+* With the sample's seed its devices would draw the same numbers, in order,
+* as the phase generator's.
+*
+* This bank is swept alone: ngspice in HSPICE compatibility restarts every DC
+* point from the node guesses, which took 25 s with the TIAs and summers in
+* the same circuit.
+
+@seed@
+.include "@header@"
+.include "@netlist@"
+
+vref     ref      0        {vdd / 4}
+
+* 1 mV across every switch, both ends near VCM; the current in each vs source
+* is the switch's conductance times 1 mV
+vgate    gate     0        0
+vrf      rfs      ref      1m
+xsweep   rfs gate gate gate gate gate gate gate gate
++        s0 s1 s2 s3 s4 s5 s6 s7 0                        rx_switches
+vs0      s0       ref      0
+vs1      s1       ref      0
+vs2      s2       ref      0
+vs3      s3       ref      0
+vs4      s4       ref      0
+vs5      s5       ref      0
+vs6      s6       ref      0
+vs7      s7       ref      0
+
+.end

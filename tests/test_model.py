@@ -1,0 +1,322 @@
+# ------------------------------------------------------------------------------
+# test_model.py  known-answer tests of the harmonic-rejection model
+# ------------------------------------------------------------------------------
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import ModelError  # noqa: E402
+from model import __main__ as bench  # noqa: E402
+from model import blocks as runs  # noqa: E402
+from model import harmonics as hr  # noqa: E402
+
+VDD = 1.8
+PERIOD = 1 / runs.LO_HZ
+SLOT = PERIOD / 8
+RAMP = 1e-12                  # gate edges, centred on the ideal instants
+G_ON = 0.05                   # S
+Z_TIA = 1800 * np.exp(-1j * math.radians(15))
+IDEAL = math.sqrt(2) / 2
+
+
+# ------------------------------------------------------------------------------
+# Synthetic block results
+# ------------------------------------------------------------------------------
+
+def gate_waves(rise=None, fall=None, delay=None):
+    """Eight trapezoid gate waveforms over the model's window, with extra rise, fall or whole-pulse delays in s."""
+    rise = np.zeros(8) if rise is None else np.asarray(rise, float)
+    fall = np.zeros(8) if fall is None else np.asarray(fall, float)
+    delay = np.zeros(8) if delay is None else np.asarray(delay, float)
+    corners = []
+    for k in range(8):
+        points = [(0.0, 0.0)]
+        for period in range(runs.PERIODS + 4):
+            up = runs.WINDOW_S + (period - 1) * PERIOD + k * SLOT + rise[k] + delay[k]
+            down = runs.WINDOW_S + (period - 1) * PERIOD + (k + 1) * SLOT + fall[k] + delay[k]
+            points += [(up - RAMP / 2, 0.0), (up + RAMP / 2, VDD), (down - RAMP / 2, VDD), (down + RAMP / 2, 0.0)]
+        corners.append(np.array(points))
+    time = np.unique(np.concatenate([wave[:, 0] for wave in corners]))
+    return time, np.array([np.interp(time, wave[:, 0], wave[:, 1]) for wave in corners])
+
+
+def baseband(weights_i=None, weights_q=None, gains=None):
+    """Transimpedance matrix and summer outputs for given summer weights and TIA gain factors."""
+    weights_i = np.array([1, IDEAL, 0, -IDEAL]) if weights_i is None else np.asarray(weights_i, complex)
+    weights_q = np.array([0, IDEAL, 1, IDEAL]) if weights_q is None else np.asarray(weights_q, complex)
+    gains = np.ones(4) if gains is None else np.asarray(gains, complex)
+    transimpedance = np.diag(Z_TIA * gains)
+    return transimpedance, {"I": weights_i @ transimpedance, "Q": weights_q @ transimpedance}
+
+
+def make_blocks(rise=None, fall=None, delay=None, switch_gains=None, **options):
+    time, gates = gate_waves(rise, fall, delay)
+    sweep = np.array([-0.2, 0.0, VDD, VDD + 0.3])
+    conductance = np.tile([0.0, 0.0, G_ON, G_ON], (8, 1))
+    if switch_gains is not None:
+        conductance *= np.asarray(switch_gains)[:, None]
+    transimpedance, outputs = baseband(**options)
+    return runs.Blocks(time, gates, sweep, conductance, transimpedance, outputs)
+
+
+def write_table(path, scale, names, columns):
+    with open(path, "w") as stream:
+        stream.write(" ".join([scale] + names) + "\n")
+        for row in np.array(columns).T:
+            stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def write_results(folder, blocks):
+    """The files that the block deck writes, in ngspice's formats."""
+    names = [f"v(lo{k})" for k in range(8)]
+    write_table(folder / runs.GATES, "time", names, [blocks.time, *blocks.gates])
+    names = [f"i(vs{k})" for k in range(8)]
+    write_table(folder / runs.SWITCHES, "v-sweep", names, [blocks.sweep, *(blocks.conductance * runs.SWEEP_V)])
+    for pair, name in enumerate(runs.BASEBAND):
+        values = [*blocks.transimpedance[:, pair], blocks.outputs["I"][pair], blocks.outputs["Q"][pair]]
+        columns = [[runs.IF_HZ]] + [[part] for value in values for part in (value.real, value.imag)]
+        names = [name for name in ["t0", "t1", "t2", "t3", "vi", "vq"] for _ in range(2)]
+        write_table(folder / name, "frequency", names, columns)
+    lines = ["v(vcm) = 4.50e-01"] + [f"v({node}) = 4.51e-01" for node in runs.OUTPUT_NODES]
+    (folder / runs.OPERATING_POINT).write_text("\n".join(lines) + "\n")
+
+
+def run_model(folder):
+    return subprocess.run([sys.executable, "-m", "model", "--results", str(folder)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+# ------------------------------------------------------------------------------
+# Hand figures
+# ------------------------------------------------------------------------------
+# Ershadi, dissertation, section 2.4.2: the sampled cosine and sine have
+# a1 = b1 = 0.9745 (equations 2.17 and 2.18) and no third or fifth harmonic.
+# A unit pulse one slot wide has harmonics of amplitude 2 sin(n pi / 8) / (n pi),
+# and a branch pair (k and k + 4, opposite signs) doubles them.
+
+A1 = 0.9745
+
+
+def db(ratio):
+    return 20 * math.log10(ratio)
+
+
+def test_dissertation_coefficient():
+    a1 = (2 * (2 - math.sqrt(2)) * math.sin(math.pi / 8) + 2 * math.sqrt(2) * math.sin(3 * math.pi / 8)) / math.pi
+    assert a1 == pytest.approx(A1, abs=1e-4)
+
+
+def test_ideal_weights_and_phases_reject_above_60_db():
+    figures = bench.evaluate(make_blocks())
+    for name in ("hr3_i_db", "hr3_q_db", "hr5_i_db", "hr5_q_db"):
+        assert figures[name] > 60
+
+
+def test_design_ratio_alone():
+    # 12/17 for sqrt(2)/2: the pair error (w' - w) (p1 - p5 - p3 + p7) cancels at the
+    # fundamental's phase and leaves |S3| = 2 |1 - sqrt(2) w'| against |S1| = 2 (1 + sqrt(2) w'),
+    # so HR3 = 3 sin(pi/8) / sin(3 pi/8) x 1.99827 / 0.00173, about 63.1 dB
+    w = 12 / 17
+    figures = bench.evaluate(make_blocks(weights_i=[1, w, 0, -w], weights_q=[0, w, 1, w]))
+    ratio = 3 * math.sin(math.pi / 8) / math.sin(3 * math.pi / 8)
+    expected = db(ratio * (1 + math.sqrt(2) * w) / (1 - math.sqrt(2) * w))
+    assert figures["hr3_db"] == pytest.approx(expected, abs=0.5)
+
+
+def test_one_weight_one_percent_high():
+    # I's weight for TIA 1 at 1.01 w: error 0.01 w (p1 - p5), harmonic n of amplitude
+    # 0.01 x 0.7071 x 4 sin(n pi/8) / (n pi): 0.0027727 at n = 3, 0.0016636 at n = 5.
+    # HR3 = 0.9745 / 0.0027727 = 351.5, 50.92 dB; HR5 = 0.9745 / 0.0016636 = 585.8, 55.35 dB
+    figures = bench.evaluate(make_blocks(weights_i=[1, 1.01 * IDEAL, 0, -IDEAL]))
+    assert figures["hr3_i_db"] == pytest.approx(50.92, abs=0.5)
+    assert figures["hr5_i_db"] == pytest.approx(55.35, abs=0.5)
+    assert figures["hr3_q_db"] > 60
+    assert figures["hr3_db"] == figures["hr3_i_db"]
+    assert figures["hr3_sum_db"] == pytest.approx(50.92, abs=0.5)
+    assert figures["hr3_lo_db"] > 60
+    assert figures["hr3_tia_db"] > 60
+
+
+def test_one_tia_gain_one_percent_high():
+    # the same error as a weight, 50.92 dB, but charged to the TIA
+    figures = bench.evaluate(make_blocks(gains=[1, 1.01, 1, 1]))
+    assert figures["hr3_i_db"] == pytest.approx(50.92, abs=0.5)
+    assert figures["hr3_tia_db"] == pytest.approx(50.92, abs=0.5)
+    assert figures["hr3_sum_db"] > 60
+    assert figures["hr3_lo_db"] > 60
+    assert figures["tia_gain_sigma_pct"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_late_falling_edge():
+    # path 0 ends 10 ps late: a sliver 10 ps wide, harmonics 2 x 10 ps / T = 0.0063,
+    # so HR3 = HR5 = 0.9745 / 0.0063 = 154.7, 43.79 dB, in I only (path 0 weighs 0 in Q)
+    figures = bench.evaluate(make_blocks(fall=[10e-12, 0, 0, 0, 0, 0, 0, 0]))
+    expected = db(A1 / (2 * 10e-12 / PERIOD))
+    assert expected == pytest.approx(43.79, abs=0.01)
+    assert figures["hr3_i_db"] == pytest.approx(expected, abs=0.5)
+    assert figures["hr5_i_db"] == pytest.approx(expected, abs=0.5)
+    assert figures["hr3_q_db"] > 60
+    assert figures["hr3_lo_db"] == pytest.approx(expected, abs=0.5)
+    assert figures["hr3_pg_db"] == pytest.approx(expected, abs=0.5)
+    assert figures["hr3_sw_db"] > 60
+
+
+def test_one_switch_one_percent_stronger():
+    # path 0 conducts 1 % more: error 0.01 p0, harmonic 3 of amplitude
+    # 0.01 x 2 sin(3 pi/8) / (3 pi) = 0.0019605, so HR3 = 0.9745 / 0.0019605 = 497, 53.93 dB
+    gains = np.ones(8)
+    gains[0] = 1.01
+    figures = bench.evaluate(make_blocks(switch_gains=gains))
+    assert figures["hr3_i_db"] == pytest.approx(53.93, abs=0.5)
+    assert figures["hr3_sw_db"] == pytest.approx(53.93, abs=0.5)
+    assert figures["hr3_pg_db"] > 60
+    assert figures["hr3_tia_db"] > 60
+
+
+def test_one_degree_late_path():
+    # path 2 delayed by 1 degree of the LO: error p2(t - tau) - p2(t), of amplitude
+    # 2 sin(n pi/8) / (n pi) x 2 sin(n phi / 2): 0.196052 x 0.052354 = 0.010264 at n = 3,
+    # so HR3 = 0.9745 / 0.010264 = 94.9, 39.55 dB, in Q only
+    delay = np.zeros(8)
+    delay[2] = PERIOD / 360
+    figures = bench.evaluate(make_blocks(delay=delay))
+    assert figures["hr3_q_db"] == pytest.approx(39.55, abs=0.5)
+    assert figures["hr5_q_db"] == pytest.approx(39.55, abs=0.5)
+    assert figures["hr3_i_db"] > 60
+    spread = np.std(np.r_[np.full(7, -1 / 8), 7 / 8] * PERIOD / 360, ddof=1) * 1e12
+    assert figures["lo_delay_sigma_ps"] == pytest.approx(spread, rel=0.02)
+
+
+def test_upper_tone_takes_the_conjugate_coefficient():
+    # paths 1 and 5 late by tau turn the third harmonic by +3 w tau on its way down
+    # (the conjugate), so a TIA 1 phase of -3 w tau cancels it there and leaves HR5 finite.
+    # With the other sign the two would add to 6 w tau.
+    tau = 5e-12
+    turn = 3 * 2 * math.pi * runs.LO_HZ * tau
+    delay = np.zeros(8)
+    delay[[1, 5]] = tau
+    figures = bench.evaluate(make_blocks(delay=delay, gains=[1, np.exp(-1j * turn), 1, 1]))
+    assert figures["hr3_i_db"] > 60
+    assert figures["hr5_i_db"] < 50
+
+
+# ------------------------------------------------------------------------------
+# Worse of I and Q
+# ------------------------------------------------------------------------------
+
+SMALL = 1.002 * IDEAL
+LARGE = 1.01 * IDEAL
+
+
+@pytest.mark.parametrize("options, worse, better", [
+    ({"weights_i": [1, LARGE, 0, -IDEAL], "weights_q": [0, IDEAL, 1, SMALL]}, "i", "q"),
+    ({"weights_i": [1, SMALL, 0, -IDEAL], "weights_q": [0, IDEAL, 1, LARGE]}, "q", "i"),
+])
+def test_worse_of_i_and_q(options, worse, better):
+    figures = bench.evaluate(make_blocks(**options))
+    for n in (3, 5):
+        assert figures[f"hr{n}_{worse}_db"] < figures[f"hr{n}_{better}_db"] - 3
+        assert figures[f"hr{n}_db"] == figures[f"hr{n}_{worse}_db"]
+
+
+# ------------------------------------------------------------------------------
+# Summer weights from the block runs
+# ------------------------------------------------------------------------------
+
+def test_summer_weights_undo_crosstalk():
+    transimpedance = np.diag([1800, 1790, 1810, 1805]).astype(complex)
+    transimpedance[1, 0] = 0.3 + 0.1j
+    transimpedance[3, 2] = -0.2j
+    weights = np.array([1, 0.70, 0.001, -0.71])
+    found = hr.summer_weights(transimpedance, weights @ transimpedance)
+    assert np.allclose(found, weights, atol=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Files and failures
+# ------------------------------------------------------------------------------
+
+def test_results_folder_prints_figures(tmp_path):
+    write_results(tmp_path, make_blocks(weights_i=[1, 1.01 * IDEAL, 0, -IDEAL]))
+    done = run_model(tmp_path)
+    assert done.returncode == 0, done.stderr
+    lines = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(lines["hr3_db"]) == pytest.approx(50.92, abs=0.5)
+    assert float(lines["hr5_db"]) == pytest.approx(55.35, abs=0.5)
+    assert "hr3_i_db" in lines and "hr3_q_db" in lines
+
+
+def garble_value(path):
+    lines = path.read_text().splitlines()
+    words = lines[2].split()
+    words[3] = "nan(0)"
+    lines[2] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def swap_header(path):
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("v(lo1)", "v(lo9)")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def latch_output(path):
+    path.write_text(path.read_text().replace("v(t2n) = 4.51e-01", "v(t2n) = 1.45e+00"))
+
+
+def cut_rows(path):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 3]) + "\n")
+
+
+@pytest.mark.parametrize("name, damage", [
+    (runs.BASEBAND[2], lambda path: path.unlink()),
+    (runs.GATES, lambda path: path.unlink()),
+    (runs.OPERATING_POINT, lambda path: path.unlink()),
+    (runs.SWITCHES, garble_value),
+    (runs.GATES, swap_header),
+    (runs.GATES, cut_rows),
+    (runs.BASEBAND[0], lambda path: path.write_text("")),
+    (runs.OPERATING_POINT, latch_output),
+])
+def test_damaged_results_fail(tmp_path, name, damage):
+    write_results(tmp_path, make_blocks())
+    damage(tmp_path / name)
+    done = run_model(tmp_path)
+    assert done.returncode != 0
+    assert "=" not in done.stdout
+    assert "model:" in done.stderr
+
+
+def test_unsettled_lo_fails():
+    time, gates = gate_waves()
+    drift = time > runs.WINDOW_S + PERIOD
+    gates[3, drift] = 0
+    blocks = make_blocks()
+    blocks.time, blocks.gates = time, gates
+    with pytest.raises(ModelError, match="settling"):
+        bench.evaluate(blocks)
+
+
+def test_no_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(ModelError, match="SIGNOFF_DIR"):
+        runs.run_from_environment()
+
+
+def test_deck_fields_all_filled(tmp_path):
+    deck = runs.write_decks(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "1.62", "7")
+    text = deck.read_text()
+    assert "@" not in text
+    assert "dc vgate -0.200 1.920 5m" in text
+    assert ".option seed=1007" in (tmp_path / "model_switches.sp").read_text()
+    assert ".option seed=2007" in (tmp_path / "model_baseband.sp").read_text()
+    runs.write_decks(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "1.8", "")
+    assert ".option seed" not in (tmp_path / "model_baseband.sp").read_text()
