@@ -1,6 +1,6 @@
-idle: bias and TIA common mode settling with the LO stopped
+idle: bias and baseband common mode settling with the LO stopped
 * ------------------------------------------------------------------------------
-* idle.sp  settling from enable, and from baseband nodes at VDD
+* idle.sp  settling from enable, and recovery from a latched start
 * ------------------------------------------------------------------------------
 
 .include ../circuits/rx_top.spice
@@ -38,11 +38,12 @@ cblock  src rfin 100p
 .include rx_dut.inc
 
 * ------------------------------------------------------------------------------
-* Start at VDD (second case)
+* Latched start (second case)
 * ------------------------------------------------------------------------------
-* With force=1 these bench switches hold every baseband node at VDD through
-* the operating point and let go at 5 ns, before the enable.
-vforce  force_ctl 0 pwl(0 {force} 5n {force} 5.1n 0)
+* With force=1 these bench switches hold every baseband node and the RF node
+* at VDD until 300 ns. The bias is then running and the amplifiers hold the
+* latched state on their own, so only the output clamp can bring them back.
+vforce  force_ctl 0 pwl(0 {force} 300n {force} 300.1n 0)
 .model  hold sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
 sf0  vdd xdut.bb0 force_ctl 0 hold
 sf1  vdd xdut.bb1 force_ctl 0 hold
@@ -66,7 +67,12 @@ sf18 vdd qoutp force_ctl 0 hold
 sf19 vdd qoutn force_ctl 0 hold
 sf20 vdd xdut.rf force_ctl 0 hold
 
-.save v(xdut.vcm) v(xdut.t0p) v(xdut.t0n) v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n) v(xdut.t3p) v(xdut.t3n) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
+* ------------------------------------------------------------------------------
+* Run both cases
+* ------------------------------------------------------------------------------
+.save v(vdd) v(xdut.vcm) v(xdut.xbias.vbf)
+.save v(xdut.t0p) v(xdut.t0n) v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n) v(xdut.t3p) v(xdut.t3n)
+.save v(ioutp) v(ioutn) v(qoutp) v(qoutn)
 .tran 1n 3u 0 2n
 
 .control
@@ -74,26 +80,11 @@ set wr_singlescale
 set wr_vecnames
 run
 linearize
-let vcm = v(xdut.vcm)
-let cm0 = (v(xdut.t0p) + v(xdut.t0n)) / 2
-let cm1 = (v(xdut.t1p) + v(xdut.t1n)) / 2
-let cm2 = (v(xdut.t2p) + v(xdut.t2n)) / 2
-let cm3 = (v(xdut.t3p) + v(xdut.t3n)) / 2
-let cmi = (v(ioutp) + v(ioutn)) / 2
-let cmq = (v(qoutp) + v(qoutn)) / 2
-wrdata idle_normal.dat vcm cm0 cm1 cm2 cm3 cmi cmq
-
+wrdata idle_normal.dat v(vdd) v(xdut.vcm) v(xdut.xbias.vbf) v(xdut.t0p) v(xdut.t0n) v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n) v(xdut.t3p) v(xdut.t3n) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
 alterparam force=1
 reset
 run
 linearize
-let vcm = v(xdut.vcm)
-let cm0 = (v(xdut.t0p) + v(xdut.t0n)) / 2
-let cm1 = (v(xdut.t1p) + v(xdut.t1n)) / 2
-let cm2 = (v(xdut.t2p) + v(xdut.t2n)) / 2
-let cm3 = (v(xdut.t3p) + v(xdut.t3n)) / 2
-let cmi = (v(ioutp) + v(ioutn)) / 2
-let cmq = (v(qoutp) + v(qoutn)) / 2
-wrdata idle_vdd.dat vcm cm0 cm1 cm2 cm3 cmi cmq
+wrdata idle_latched.dat v(vdd) v(xdut.vcm) v(xdut.xbias.vbf) v(xdut.t0p) v(xdut.t0n) v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n) v(xdut.t3p) v(xdut.t3n) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
 .endc
 .end

@@ -62,16 +62,16 @@ def window(table, start, stop):
 # Phasors
 # ------------------------------------------------------------------------------
 
-def phasors(time, values, frequencies):
+def phasors(time, values, frequencies, cycles=0.9):
     """Least-squares cosine phasors of values at each frequency, with a DC term.
 
     A phasor P stands for Re(P exp(j 2 pi f t)), so its magnitude is the peak amplitude.
-    Tones closer than 1 / (window length) can't be told apart, so that fails.
+    Tones less than `cycles` / (window length) apart, or from DC, can't be told apart, so that fails.
     """
     frequencies = [float(frequency) for frequency in frequencies]
     span = time[-1] - time[0]
     ordered = sorted(frequencies)
-    if any(b - a < 0.9 / span for a, b in zip(ordered, ordered[1:])) or ordered[0] < 0.9 / span:
+    if any(b - a < cycles / span for a, b in zip(ordered, ordered[1:])) or ordered[0] < cycles / span:
         raise MeasureError(f"a {span * 1e9:.0f} ns window can't resolve the tones {ordered}")
     basis = [np.ones_like(time)]
     for frequency in frequencies:
@@ -175,8 +175,10 @@ def iip3(folder, tone_low_hz, tone_high_hz, reference_hz, start, stop):
     im3 = 2 * low - high
     emf = phasors(time, column(data, "emf_tone"), [tone_low_hz, tone_high_hz])
     emf_reference = phasors(time, column(data, "emf_reference"), [reference_hz])[0]
+    # The 1 MHz product gets 0.6 of a period in the window. Every other term
+    # lies 2 MHz or more away, so the fit still separates it from DC.
     terms = [abs(im3), reference, low, high, high - low, 2 * high - low]
-    out = phasors(time, column(data, "v_i"), terms)
+    out = phasors(time, column(data, "v_i"), terms, cycles=0.5)
     gain = abs(out[1]) / abs(emf_reference / 2)
     return {
         "iip3_dbm": iip3_dbm(abs(emf[0]) / 2, out[0], gain),
@@ -185,27 +187,56 @@ def iip3(folder, tone_low_hz, tone_high_hz, reference_hz, start, stop):
     }
 
 
-def settle(time, values, tolerance, start):
-    """Time from start until values stay within tolerance of their last value."""
-    outside = np.nonzero(np.abs(values - values[-1]) > tolerance)[0]
+def settle(time, values, target, tolerance, start):
+    """Time from start until values stay within tolerance of target (a number or a trace)."""
+    error = np.abs(values - target)
+    if error[-1] > tolerance:
+        raise MeasureError(f"ends {error[-1] * 1e3:.1f} mV from its target")
+    outside = np.nonzero(error > tolerance)[0]
     if len(outside) == 0:
         return 0.0
     last = time[outside[-1]]
-    if outside[-1] == len(values) - 1 or time[-1] - last < 0.1 * (time[-1] - start):
+    if time[-1] - last < 0.1 * (time[-1] - start):
         raise MeasureError("still moving at the end of the run")
     return max(0.0, time[outside[-1] + 1] - start)
 
 
-def idle(folder, start, tolerance=10e-3):
-    """Settling of the bias and of every TIA output common mode, each case of the bench."""
+IDLE_PAIRS = [("v(xdut.t0p)", "v(xdut.t0n)"), ("v(xdut.t1p)", "v(xdut.t1n)"),
+              ("v(xdut.t2p)", "v(xdut.t2n)"), ("v(xdut.t3p)", "v(xdut.t3n)"),
+              ("v(ioutp)", "v(ioutn)"), ("v(qoutp)", "v(qoutn)")]
+
+
+def idle_case(table, start, tolerance, vcm_error, bias_range):
+    """Settling of one case: vcm against VDD / 4, each common mode against vcm, the bias node against its final value."""
+    time = table["time"]
+    vdd = column(table, "v(vdd)")
+    vcm = column(table, "v(xdut.vcm)")
+    bias = column(table, "v(xdut.xbias.vbf)")
+    target = vdd[-1] / 4
+    if abs(vcm[-1] - target) > vcm_error * target:
+        raise MeasureError(f"vcm ends at {vcm[-1]:.4f} V, more than {100 * vcm_error:g} % from VDD / 4 = {target:.4f} V")
+    if not bias_range[0] <= bias[-1] <= bias_range[1]:
+        raise MeasureError(f"the bias node ends at {bias[-1]:.3f} V, outside {bias_range[0]} to {bias_range[1]} V")
+    times = [settle(time, vcm, target, tolerance, start), settle(time, bias, bias[-1], tolerance, start)]
+    offsets = []
+    for positive, negative in IDLE_PAIRS:
+        common = (column(table, positive) + column(table, negative)) / 2
+        times.append(settle(time, common, vcm, tolerance, start))
+        offsets.append(common[-1] - vcm[-1])
+    worst = max(offsets, key=abs)
+    return max(times), worst, 100 * (vcm[-1] - target) / target
+
+
+def idle(folder, start, tolerance=10e-3, vcm_error=0.01, bias_low=0.3, bias_high=1.2):
+    """Settling of the bias and of every amplifier common mode, from enable and from a latched start."""
     found = {}
-    for case in ("normal", "vdd"):
+    for case in ("normal", "latched"):
         table = read_table(folder / f"idle_{case}.dat")
-        nodes = [name for name in table if name != "time"]
-        if not nodes:
-            raise MeasureError(f"idle_{case}.dat holds no node")
-        found[f"settle_{case}_us"] = 1e6 * max(settle(table["time"], table[name], tolerance, start) for name in nodes)
-    found["settle_us"] = max(found.values())
+        time, offset, vcm_pct = idle_case(table, start, tolerance, vcm_error, (bias_low, bias_high))
+        found[f"settle_{case}_us"] = 1e6 * time
+        found[f"cm_offset_{case}_mv"] = 1e3 * offset
+        found[f"vcm_error_{case}_pct"] = vcm_pct
+    found["settle_us"] = max(found["settle_normal_us"], found["settle_latched_us"])
     return found
 
 

@@ -53,6 +53,13 @@ linn     inn      vcm      1meg
 * ------------------------------------------------------------------------------
 xdut     inp inn outp outn tibias vcmb en en vddut 0 rx_tia
 
+* Tail replica for the saturation margin: the size of xmtail, its gate on the
+* TIA's bias node and its drain held at the TIA's tail node. An extracted TIA
+* keeps its net names but not its device names, so the tail itself can't be
+* probed. Keep it equal to xmtail in rx_tia.
+xtailrep reptail  tibias   vdd      vdd      sky130_fd_pr__pfet_01v8 w=148 l=0.5 nf=16 ad=21.5 as=24.1 pd=4.64 ps=23.7
+etailrep reptail  0        xdut.tail 0       1
+
 * ------------------------------------------------------------------------------
 * Summers
 * ------------------------------------------------------------------------------
@@ -99,7 +106,7 @@ while $case < 2
     set op_ok = 0
     echo case $case: output common mode is $&cm_error V from vcm
   end
-  let tail_margin = 1000*(abs(@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat]))
+  let tail_margin = 1000*(abs(@m.xtailrep.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xtailrep.msky130_fd_pr__pfet_01v8[vdsat]))
   let idd = -1000*i(vddut)
   set idd_ma = $&idd
   set tail_case = $&tail_margin

@@ -45,8 +45,10 @@ rready  ready 0 100k
 * ------------------------------------------------------------------------------
 * Clock, 1.26 GHz differential, 50 ps edges
 * ------------------------------------------------------------------------------
-vclkp   clkp_s 0 pulse(0 {vdd} 0.5n 50p 50p {tclk/2-50p} {tclk})
-vclkn   clkn_s 0 pulse({vdd} 0 0.5n 50p 50p {tclk/2-50p} {tclk})
+* Held in its power-down state until 10 ns before lo_run (900 ns), because
+* every clock edge costs time steps and only the synchroniser needs it running.
+vclkp   clkp_s 0 pulse(0 {vdd} 890n 50p 50p {tclk/2-50p} {tclk})
+vclkn   clkn_s 0 pulse({vdd} 0 890n 50p 50p {tclk/2-50p} {tclk})
 rclkp   clkp_s clkp 50
 rclkn   clkn_s clkn 50
 
@@ -64,7 +66,9 @@ vport   port rfin 0
 .include rx_dut.inc
 
 .save v(emf) v(ready) v(ioutp) v(ioutn)
-.tran 20p 1.5u 0 20p
+* The step limit binds only before the clock starts, where 20 ps cost 44 000
+* steps for nothing; it moved the gain after READY by 0.02 dB.
+.tran 20p 1.46u 0 200p
 
 .control
 run

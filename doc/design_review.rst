@@ -156,3 +156,121 @@ following table.
      - A drawn core with DRC, LVS and extraction, used by the whole-receiver
        benches.
      - Not built yet (``layout`` and ``extracted_benches``).
+
+4. Review of the first landing
+------------------------------
+
+The first whole receiver on transistors was reviewed against its netlists,
+benches and CI logs, with its phase generator run at the kit's skewed and
+crossed corners, and the plan's sections on verification cost, the drawn core
+and the model were reviewed in the same way. The findings, their fixes and
+cover are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 16
+     - ``idle`` judged each trace against its own last value, so a receiver
+       with every bias mirror grounded, or an output held at 1.6 V, passed.
+       Its second case released the nodes before the bias was on, so it
+       never showed recovery from the latched state.
+     - Serious
+     - Every common mode is judged against vcm within 10 mV, vcm against
+       VDD / 4 within 1 %, and the filtered bias line must settle inside
+       0.3 to 1.2 V. The second case holds every baseband node and the RF
+       node at VDD until 300 ns, with the bias running, so only the output
+       clamp can recover it.
+     - ``tests/test_post.py`` feeds a latched trace, a dead bias, a vcm off
+       by 1.2 % and a missing case, and each must fail; ``idle`` at every
+       corner.
+   * - 17
+     - Resistors at widths that have no device generator (Rf 3 um, Rz 2 um,
+       CMFB and summer units 1 um, port units 10 um) and MIM capacitors
+       above 30 x 30 um could not be drawn to match.
+     - Serious
+     - Same values at 0.69, 1.41, 2.85 and 5.73 um, C0 as 3 x 3 units of
+       28.67 um and Cf as 2 x 2 units of 26.25 um, in the schematic as in the
+       layout.
+     - LVS of ``rx_switches`` and ``rx_tia`` in ``signoff/core.toml``; row
+       ``tia_zt`` and ``tones`` at every corner.
+   * - 18
+     - CI took 340 CPU-minutes, which a 2-core machine can't finish in
+       120 minutes, before any mismatch run or extracted netlist.
+     - Serious
+     - ``tones`` runs 0.4 us and ``iip3`` 0.9 us, ``wake`` starts the bench
+       clock 20 ns before lo_run, the drawn cells are simulated with their
+       fingers folded.
+     - CPU minutes per bench in ``doc/notes/bench-runtime.md``.
+   * - 19
+     - Gates of 40 to 58 um and slaves of 23 to 25 um in one finger in the
+       phase generator.
+     - Minor
+     - Every device over 10 um is split into fingers of 8 um or less, with
+       junction areas to match.
+     - ``phasegen`` at every corner.
+   * - 20
+     - ``powerdown`` held the clock in one state only.
+     - Minor
+     - The bench runs CLKP low and CLKP high and prints the worse.
+     - Row ``pd_current`` at every corner.
+   * - 21
+     - The summer's comment claimed its outputs within 5 mV of vcm at every
+       corner, against +6.1 mV at ss_cold and -7.0 mV at ff_hot.
+     - Minor
+     - The comments give the offsets that ``sum_loop`` prints.
+     - ``sum_loop`` prints the output offset of each case in its log.
+   * - 22
+     - At fs, 1.62 V and -40 C counter B started one count off for some
+       arrival phases of lo_run, with 23 order errors in 16 arrivals. The
+       gap spread from 14.7 to 48.6 ps over the skewed corners.
+     - Serious
+     - Counter B samples A's inverse master nodes on CLKN, so it repeats A
+       half a clock later and can't start a count off. A second synchroniser
+       flop hands run_a to both clock gates just after CLKP.
+     - ``phasegen`` at the eight skewed corners in ``signoff/cross.toml``
+       (rows ``pg_order`` and ``pg_overlap``); the gap and edge rows there
+       that are not met stand in ``signoff/pending``.
+   * - 23
+     - The run budgets added up to more than the total, and a fault on the
+       mismatch rows would rerun 150 model samples.
+     - Fatal
+     - Faults are aimed at short rows: the summer's Miller capacitors at
+       ``sum_pm``, one summer input at the model's nominal rows at tt, a
+       missing via on the TIA at LVS.
+     - The ``faults`` check of CI; CPU minutes per bench.
+   * - 24
+     - Magic writes every finger as a device, which would more than double
+       the instances of the receiver.
+     - Fatal
+     - ``layout/fold.py`` folds the fingers of the extracted netlist back
+       into one device each and keeps Magic's capacitances; signoff takes it
+       as ``extracted``.
+     - ``tests/test_fold.py``; ``tones`` at tt on the raw and folded
+       netlists.
+   * - 25
+     - A long row of switches would put 56 to 130 fF of gate line on each
+       phase and slow the edge at ss_hot.
+     - Serious
+     - Two mirrored rows of four about a central RF star, gate pins along the
+       fold, gate lines of 35 um.
+     - One extraction of the gate lines with resistance; ``phasegen`` and
+       ``tones`` on the extracted core.
+   * - 26
+     - A fault that edits only the TIA's schematic is hidden once the TIA
+       simulates its extraction.
+     - Serious
+     - The Miller fault moved to the summer, which stays schematic.
+     - The ``faults`` check of CI.
+   * - 27
+     - With gain sigma 0.5 % and edge sigma 1.2 ps, one set of 30 fixed
+       seeds could read 30.3 dB of rejection.
+     - Serious
+     - Design target 40 dB, and an own row at tt for the nominal figures.
+     - Rows ``hr3`` and ``hr5`` over 30 samples at every corner, and
+       ``hr3_nominal`` and ``hr5_nominal``.

@@ -51,6 +51,21 @@ def test_phasors_separate_close_rf_tones():
     assert abs(found[1]) == pytest.approx(0.5, rel=1e-4)
 
 
+def test_phasors_read_a_slow_tone_in_part_of_its_period():
+    # 0.6 us holds 0.6 of a 1 MHz period, with a DC level and faster tones
+    time = np.arange(0, 600e-9, 20e-12)
+    values = 0.45 + tone(time, 1e-4, 1e6, 70) + tone(time, 0.1, 3e6) + tone(time, 0.02, 19e6, -30)
+    found = post.phasors(time, values, [1e6, 3e6, 19e6], cycles=0.5)
+    assert abs(found[0]) == pytest.approx(1e-4, rel=1e-3)
+    assert math.degrees(np.angle(found[0])) == pytest.approx(70, abs=0.1)
+    # 0.4 of a period is refused
+    with pytest.raises(post.MeasureError):
+        post.phasors(time[time < 400e-9], values[time < 400e-9], [1e6, 3e6, 19e6], cycles=0.5)
+    # and so is 0.6 of a period under the default rule
+    with pytest.raises(post.MeasureError):
+        post.phasors(time, values, [1e6, 3e6, 19e6])
+
+
 def test_phasors_refuse_unresolvable_tones():
     time = np.arange(0, 100e-9, 10e-12)
     with pytest.raises(post.MeasureError):
@@ -108,9 +123,20 @@ def test_settle_time():
     values = 0.45 * (1 - np.exp(-time / 100e-9))
     # within 10 mV once exp(-t/tau) < 10/450
     expected = -100e-9 * math.log(10e-3 / 0.45)
-    assert post.settle(time, values, 10e-3, 0.0) == pytest.approx(expected, abs=2e-9)
+    assert post.settle(time, values, 0.45, 10e-3, 0.0) == pytest.approx(expected, abs=2e-9)
     with pytest.raises(post.MeasureError):
-        post.settle(time, np.linspace(0, 1, 3001), 10e-3, 0.0)
+        post.settle(time, np.linspace(0, 1, 3001), 1.0, 10e-3, 0.0)
+
+
+def test_settle_against_a_target_not_the_last_value():
+    time = np.linspace(0, 3e-6, 3001)
+    flat = np.full_like(time, 1.6)
+    # a trace that sits still away from its target never settles
+    with pytest.raises(post.MeasureError):
+        post.settle(time, flat, 0.45, 10e-3, 0.0)
+    # a trace target: settled once the two traces meet
+    target = 0.45 * (1 - np.exp(-time / 100e-9))
+    assert post.settle(time, target + 5e-3, target, 10e-3, 0.0) == 0.0
 
 
 # ------------------------------------------------------------------------------
@@ -180,15 +206,102 @@ def test_wake_bench_without_ready_fails(tmp_path):
         post.wake(tmp_path, LO + IF, IF, 0.5e-6)
 
 
+def idle_table(time, vdd=1.8, common=None, vcm=None, bias=0.8):
+    """Bench columns with every pair at the same common mode and no differential part."""
+    vcm = np.full_like(time, vdd / 4) if vcm is None else vcm
+    common = vcm if common is None else common
+    columns = {"time": time, "v(vdd)": np.full_like(time, vdd), "v(xdut.vcm)": vcm,
+               "v(xdut.xbias.vbf)": np.full_like(time, bias)}
+    for positive, negative in post.IDLE_PAIRS:
+        columns[positive] = common + 0.1
+        columns[negative] = common - 0.1
+    return columns
+
+
 def test_idle_takes_the_slower_case_in_either_order(tmp_path):
     time = np.linspace(0, 3e-6, 3001)
+    vcm = np.full_like(time, 0.45)
     fast = 0.45 * (1 - np.exp(-time / 50e-9))
     slow = 0.45 * (1 - np.exp(-time / 150e-9))
     for first, second in ((fast, slow), (slow, fast)):
-        write_table(tmp_path / "idle_normal.dat", {"time": time, "a": first})
-        write_table(tmp_path / "idle_vdd.dat", {"time": time, "b": second})
+        write_table(tmp_path / "idle_normal.dat", idle_table(time, common=first, vcm=vcm))
+        write_table(tmp_path / "idle_latched.dat", idle_table(time, common=second, vcm=vcm))
         found = post.idle(tmp_path, 0.0)
         assert found["settle_us"] == pytest.approx(-0.150 * math.log(10e-3 / 0.45), abs=3e-3)
+
+
+def test_idle_recovery_from_vdd_is_timed(tmp_path):
+    time = np.linspace(0, 3e-6, 3001)
+    # held at VDD until 300 ns, then back to vcm with a 50 ns time constant
+    late = np.where(time < 300e-9, 1.8, 0.45 + 1.35 * np.exp(-(time - 300e-9) / 50e-9))
+    write_table(tmp_path / "idle_normal.dat", idle_table(time))
+    write_table(tmp_path / "idle_latched.dat", idle_table(time, common=late))
+    found = post.idle(tmp_path, 10e-9)
+    expected = 0.300 + 0.050 * math.log(1.35 / 10e-3) - 0.010
+    assert found["settle_latched_us"] == pytest.approx(expected, abs=3e-3)
+    assert found["settle_normal_us"] == 0.0
+
+
+def test_idle_fails_a_latched_receiver(tmp_path):
+    time = np.linspace(0, 3e-6, 3001)
+    write_table(tmp_path / "idle_normal.dat", idle_table(time))
+    write_table(tmp_path / "idle_latched.dat", idle_table(time, common=np.full_like(time, 1.6)))
+    with pytest.raises(post.MeasureError):
+        post.idle(tmp_path, 10e-9)
+
+
+def test_idle_fails_a_dead_bias(tmp_path):
+    time = np.linspace(0, 3e-6, 3001)
+    # every mirror grounded: no bias, every common mode at 0 V
+    dead = idle_table(time, common=np.zeros_like(time), bias=0.0)
+    write_table(tmp_path / "idle_normal.dat", dead)
+    write_table(tmp_path / "idle_latched.dat", dead)
+    with pytest.raises(post.MeasureError):
+        post.idle(tmp_path, 10e-9)
+    # the bias node alone dead, common modes forced right
+    write_table(tmp_path / "idle_normal.dat", idle_table(time, bias=0.0))
+    with pytest.raises(post.MeasureError):
+        post.idle(tmp_path, 10e-9)
+
+
+def test_idle_fails_vcm_off_a_quarter_of_vdd(tmp_path):
+    time = np.linspace(0, 3e-6, 3001)
+    # 1.2 % high: every common mode follows it, vcm itself is wrong
+    write_table(tmp_path / "idle_normal.dat", idle_table(time, vcm=np.full_like(time, 0.4554)))
+    write_table(tmp_path / "idle_latched.dat", idle_table(time))
+    with pytest.raises(post.MeasureError):
+        post.idle(tmp_path, 10e-9)
+    # 0.8 % high passes
+    write_table(tmp_path / "idle_normal.dat", idle_table(time, vcm=np.full_like(time, 0.4536)))
+    assert post.idle(tmp_path, 10e-9)["vcm_error_normal_pct"] == pytest.approx(0.8, abs=1e-6)
+
+
+def test_idle_fails_a_missing_case(tmp_path):
+    time = np.linspace(0, 3e-6, 3001)
+    write_table(tmp_path / "idle_normal.dat", idle_table(time))
+    with pytest.raises(post.MeasureError):
+        post.idle(tmp_path, 10e-9)
+
+
+def test_iip3_bench_in_a_short_window(tmp_path):
+    time = np.arange(0, 0.9e-6, 20e-12)
+    tone_amplitude, reference_amplitude, gain = 0.06325, 0.004, 15.0
+    # tone at -20 dBm incident; IM3 set for an intercept of +5 dBm
+    tone_dbm, intercept = post.dbm(tone_amplitude / 2), 5.0
+    im3_in = math.sqrt(2 * 50 * 1e-3 * 10 ** ((tone_dbm - 2 * (intercept - tone_dbm)) / 10))
+    v_i = (0.002 + tone(time, im3_in * gain, 1e6, 40) + tone(time, reference_amplitude / 2 * gain, 3e6, 10)
+           + tone(time, 0.01, 20e6) + tone(time, 0.004, 39e6) + tone(time, 0.001, 19e6))
+    columns = {"time": time,
+               "emf_tone": tone(time, tone_amplitude, LO + 20e6) + tone(time, tone_amplitude, LO + 39e6),
+               "emf_reference": tone(time, reference_amplitude, LO + 3e6),
+               "v_i": v_i}
+    write_table(tmp_path / "iip3.dat", columns)
+    found = post.iip3(tmp_path, LO + 20e6, LO + 39e6, LO + 3e6, 0.3e-6, 0.9e-6)
+    assert found["iip3_dbm"] == pytest.approx(intercept, abs=0.01)
+    assert found["inband_gain_db"] == pytest.approx(20 * math.log10(gain), abs=1e-3)
+    # a window past the end of the run fails
+    with pytest.raises(post.MeasureError):
+        post.iip3(tmp_path, LO + 20e6, LO + 39e6, LO + 3e6, 0.3e-6, 1.3e-6)
 
 
 def test_main_rejects_unknown_bench_and_prints_nothing(tmp_path, monkeypatch, capsys):
