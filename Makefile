@@ -9,7 +9,7 @@ BUILD   := build
 RTL     := rtl/rx_sequencer.sv rtl/rx_sequencer_cosim.sv
 VVP     := $(BUILD)/rtl/rx_sequencer.vvp
 
-.PHONY: all rtl layout test unit signoff tones sim clean
+.PHONY: all rtl layout figures test unit signoff tones sim clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS   := rx_switches rx_tia
@@ -36,6 +36,12 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 \
 	  || { tail -20 $*.log; exit 1; }
 	test -s $@
+
+# Layout plots for the docs, committed
+PYTHON_EXE ?= python3
+
+figures: $(LAYOUT)
+	for cell in $(CELLS); do $(PYTHON_EXE) layout/plot.py $(BUILD)/layout/$$cell.gds doc/figures/$$cell.png 800 || exit 1; done
 
 # Magic's extraction, matched against the schematic, then its fingers folded
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)

@@ -47,12 +47,12 @@ vport   port rfin 0
 .include rx_dut.inc
 
 .save v(emf) v(rfin) i(vport) v(ioutp) v(ioutn) v(qoutp) v(qoutn) i(vdd) v(vdd)
-.tran 20p 0.4u 0 20p
+.tran 20p 0.3u 0 20p
 
 .control
 run
-meas tran idd avg i(vdd) from=0.15u to=0.4u
-meas tran vsupply avg v(vdd) from=0.15u to=0.4u
+meas tran idd avg i(vdd) from=0.05u to=0.3u
+meas tran vsupply avg v(vdd) from=0.05u to=0.3u
 let power_mw = -idd * vsupply * 1000
 print power_mw
 linearize

@@ -2,16 +2,19 @@
 
 ## 1. What failed
 
-The first tones run, with `reltol=1e-4` for every simulation and a 1.3 us transient, had not finished after 18 CPU-minutes at tt. A 20 ns cut of the same deck took 78 s, which is about 3.7 s per simulated nanosecond and would have been 80 minutes for the whole run.
+The first tones run, with `reltol=1e-4` for every simulation and a 1.3 us transient, had not finished after 18 CPU-minutes at tt. A 20 ns cut of the same deck took 78 s, which is about 3.7 s per simulated nanosecond and would have been 80 minutes for the whole run. The tight relative tolerance raised the Newton iterations per time point, and the clock's breakpoints already set about 60 time points a clock period. The configuration keeps ngspice's default tolerances since.
 
-## 2. Cause
+The first landing's CI then took about 340 CPU-minutes (tones about 22 a run, iip3 and wake about 50 each), 52 minutes of wall time on 8 cores, which a 2-core machine could not finish within CI's 120 minutes.
 
-The tight relative tolerance raised the Newton iterations per time point, and the clock's breakpoints already set about 60 time points a clock period. With the default tolerance the same cut took 33 s (1512 accepted points, 4.4 iterations each, 2249 equations), which is about 1.5 s per simulated nanosecond for 349 MOSFETs, or 35 us per MOSFET per point against the plan's 25 us.
+## 2. Levers
 
-## 3. Fix
+The reference for the budget is the first landing's tones run at tt (357 MOSFETs, 0.6 us). On this machine it took 10.4 CPU-minutes alone, against 13 on the machine that set the budget, so every budget below is scaled by 0.8. Each lever was kept only where the figures stayed within 0.1 dB (0.5 dB for IIP3) of the long run, compared on the same waveform.
 
-The configuration keeps ngspice's default tolerances. The tones transient was cut to 0.6 us, with the gain, S11 and I/Q figures fitted over the last 250 ns (one IF period), since the baseband settles within about 0.3 us of the LO start. The wake run keeps its 0.5 us window after READY, and iip3 keeps 1.3 us, since its IM3 product at 1 MHz needs a 1 us window.
+| Lever | Check | Result |
+|---|---|---|
+| tones 0.6 us to 0.4 us, fit over 0.15 to 0.4 us | the same tt waveform fitted over 0.35 to 0.6 us and 0.15 to 0.4 us | cg 23.815 and 23.812 dB, S11 -24.24 and -24.19 dB |
+| iip3 1.3 us to 0.9 us, fit over 0.3 to 0.9 us with the 1 MHz product at 0.6 of a period | the same waveform fitted over 0.3 to 1.3 us and 0.3 to 0.9 us | 7.27 and 7.32 dBm at tt, 2.01 and 2.15 dBm at ss_cold |
+| wake: bench clock held until 10 ns before lo_run, step limit 200 ps | the 20 ps run against the 200 ps run at tt, clock from 880 ns in both | cg after READY 23.861 and 23.843 dB, 46 and 37 CPU-minutes |
+| Drawn core folded to the schematic's instances | tones at tt on Magic's raw extraction and on the folded one | cg 23.870 and 23.876 dB, S11 -24.92 and -25.06 dB, 28.5 and 10.5 CPU-minutes |
 
-## 4. What remains
-
-In the `.ci/run` run of this design on a clean clone, each tones run took about 22 CPU-minutes, each iip3 run about 50 and the wake run about 50, for about 340 CPU-minutes in all. The whole CI took 52 minutes of wall time on 8 cores against an aim of 30 minutes, with the iip3 run at ss_cold on the critical path. The phase generator sets most of the time points, so a leaner one is the main lever.
+Three results limit what the levers bought. The step limit is no lever once the clock runs: every clock and gate edge is a breakpoint, and tones needed about 30 000 time points for 0.4 us whatever the limit. The co-simulated sequencer roughly doubles the time points of `wake` once the LO runs (22 480 points to 1.0 us against 12 132 with the sequencer's outputs as sources), and a digital CLK20 from an XSPICE oscillator did not bring that back. The phase generator grew from 180 to 194 MOSFETs with its second synchroniser flop and its load dummies, and the extracted core costs about 15 % more per time point than the schematic with no wire loads.

@@ -16,3 +16,41 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 | sf_hot_low | sf | 1.62 | 85 | high |
 | sf_cold_high | sf | 1.98 | -40 | low |
 | sf_hot_high | sf | 1.98 | 85 | low |
+
+## 2. Phase generator
+
+The phasegen bench (16 arrivals of lo_run across one clock period, phase generator into the switch bank) gave the figures below on the final phase generator. Before the redesign, fs_cold_low counted 23 order errors and 13 overlaps, and a single synchroniser flop still let one 80 ps overlap through at fs_hot_low ("Phase generator: failures met and fixed", sections 13 and 15).
+
+| Corner | Order errors | Overlaps | Gap min (ps) | Gap max (ps) | Edge max (ps) | Current (mA) |
+|---|---|---|---|---|---|---|
+| ss_cold_high | 0 | 0 | 15.0 | 22.0 | 29.8 | 4.08 |
+| ff_hot_low | 0 | 0 | 25.4 | 33.2 | 40.4 | 3.59 |
+| fs_cold_low | 0 | 0 | 27.6 | 35.9 | 33.1 | 3.27 |
+| fs_hot_low | 0 | 0 | 24.1 | 31.5 | 41.6 | 3.53 |
+| fs_cold_high | 0 | 0 | 15.9 | 21.7 | 27.1 | 4.31 |
+| fs_hot_high | 0 | 0 | 16.3 | 22.3 | 32.9 | 4.58 |
+| sf_cold_low | 0 | 0 | 38.3 | 48.6 | 38.7 | 3.17 |
+| sf_hot_low | 0 | 0 | 29.4 | 38.4 | 43.5 | 3.42 |
+| sf_cold_high | 0 | 0 | 18.2 | 25.3 | 29.3 | 4.08 |
+| sf_hot_high | 0 | 0 | 17.3 | 24.2 | 34.3 | 4.45 |
+
+The start is clean at every corner. The largest gap misses 40 ps at sf_cold_low, and the slowest edge misses 40 ps at the three hot corners at 1.62 V, for the reasons given in "rx_phasegen: eight-phase LO generator", section 7. With the extracted switch bank as load, as CI runs it, the first `.ci/run` of this design read a gap of 49.0 ps at sf_cold_low and edges of 45.1 ps (sf_hot_low), 42.9 ps (fs_hot_low), 41.7 ps (ff_hot_low) and 40.5 ps (sf_cold_low), and 15.14 ps of smallest gap at ss_cold_high. The four skewed corners at 1.62 V are kept in `signoff/cross.toml` with the phasegen rows, and the rows they miss stand in `signoff/pending`, with ff_hot_low's edge listed there too. The two crossings and the four skewed corners at 1.98 V are not rerun in CI, to hold its run time.
+
+## 3. Amplifiers, bias and switches
+
+The loop benches, the bias start-up bench and the switch bank's on-resistance gave the figures below. The TIA and summer figures are from their schematics, before the summer's CMFB pair was widened.
+
+| Corner | TIA PM / CM PM (deg) | TIA tail (mV) | Summer PM / CM PM (deg) | Summer tail (mV) | Bias start (us) | Bias settle (ns) | Switch Ron max (ohm) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_high | 78.0 / 63.9 | 361 | 83.0 / 66.7 | 366 | 0 | 100 | 16.3 |
+| ff_hot_low | 80.4 / 72.2 | 421 | 86.1 / 73.3 | 430 | 0 | 171 | 26.1 |
+| fs_cold_low | 79.6 / 69.7 | 395 | 85.5 / 71.3 | 396 | 0 | 160 | 21.3 |
+| fs_hot_low | 81.7 / 73.2 | 450 | 86.8 / 74.1 | 454 | 0 | 172 | 32.3 |
+| fs_cold_high | 78.1 / 65.6 | 549 | 82.8 / 67.7 | 553 | 0 | 101 | 15.6 |
+| fs_hot_high | 78.8 / 68.5 | 568 | 82.9 / 69.9 | 575 | 0 | 108 | 23.9 |
+| sf_cold_low | 79.1 / 68.2 | 177 | 85.4 / 70.5 | 185 | 0 | 158 | 17.9 |
+| sf_hot_low | 79.7 / 70.3 | 242 | 85.8 / 72.1 | 252 | 0 | 169 | 27.6 |
+| sf_cold_high | 78.2 / 64.5 | 328 | 83.3 / 67.2 | 338 | 0 | 99 | 13.9 |
+| sf_hot_high | 78.1 / 66.5 | 361 | 82.8 / 68.5 | 374 | 0 | 108 | 21.3 |
+
+Every row held, with at least 63.9 deg of margin and 177 mV of tail headroom (sf_cold_low, where the slow NMOS raises the first stage's output).
