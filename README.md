@@ -1,6 +1,6 @@
 # rx: eight-path mixer-first receive front end
 
-rx is a duty-cycled receive front end for a 315 MHz sensor-node radio, built as a SKY130 hard macro from 1.8 V devices. An RF port with no LNA feeds eight NMOS switches, each on for one eighth of the LO period and each charging its own baseband capacitor. Four fully differential TIAs take branches k and k + 4, and two resistive summers weight their outputs by 1 and sqrt(2)/2, so that the effective LO is a sampled sine whose third and fifth harmonics cancel (I = V0 + w V1 - w V3, Q = w V1 + V2 + w V3). The phase generator divides a differential 1.26 GHz clock with two Johnson counters, one on each clock edge, into eight non-overlapping 12.5 % pulses.
+rx is a duty-cycled receive front end for a 315 MHz sensor-node radio, built as a SKY130 hard macro from 1.8 V devices. An RF port with no LNA feeds eight NMOS switches, each on for one eighth of the LO period and each charging its own baseband capacitor. Four fully differential TIAs take branches k and k + 4, and two resistive summers weight their outputs by 1 and sqrt(2)/2, so that the effective LO is a sampled sine whose third and fifth harmonics cancel (I = V0 + w V1 - w V3, Q = w V1 + V2 + w V3). The phase generator divides a differential 1.26 GHz clock into eight non-overlapping 12.5 % pulses with two Johnson counters, one on each clock edge. Counter A counts on CLKP, and counter B repeats A's state half a clock later on CLKN, so the two can never start a count apart.
 
 The receiver wakes fast. A SystemVerilog sequencer on a 20 MHz clock releases the bias with a fast-charge path while every amplifier output is clamped to VSS, then releases common-mode feedback with all eight switches on, so that the TIAs precharge the baseband capacitors, the RF node and the external 100 pF DC block to VCM. Only then do both counters start in step, and READY follows six cycles later.
 
@@ -18,30 +18,35 @@ The receiver wakes fast. A SystemVerilog sequencer on a 20 MHz clock releases th
  100 pF| R series  |   +---------------------+   +--------+   +-----------+
 ```
 
-## 1. Results at the typical corner
+## 1. Results
 
-The figures below come from `signoff run signoff/rx.toml` as run by `.ci/run` on a clean clone of this design at the typical corner (tt, 1.80 V, 27 C). Every figure is from the schematic, with junction areas and estimated wire loads, because no block is drawn yet. The name before the dot is the bench that made it.
+The figures below come from `signoff run` on every configuration, as run by `.ci/run` on a clean clone of commit 1c2a475 (CI wall time and CPU in `doc/notes/bench-runtime.md`). The switch bank and the four TIAs are simulated from their extracted layouts (Magic's capacitances, fingers folded), the other blocks from their schematics with junction areas and estimated wire loads. Harmonic rejection comes from the model, from block runs with 30 fixed-seed mismatch samples. The name before the dot is the bench that made the figure.
 
-| Figure | Value at tt | Limit |
-|---|---|---|
-| tones.cg_db, conversion gain to I against Vs / 2, tone at LO + 4 MHz | 23.82 dB | 20 dB min |
-| tones.cg_q_db, the same to Q | 23.80 dB | |
-| tones.s11_db | -24.2 dB | -10 dB max |
-| tones.iq_phase_deg, Q against I (Q leading) | 89.99 deg | 85 to 95 deg |
-| tones.iq_gain_db, Q against I | -0.01 dB | -0.5 to 0.5 dB |
-| tones.power_mw, active power | 26.17 mW | 27 mW max |
-| wake.cg_db, gain over the 250 ns after READY, from power-down | 23.82 dB | 20 dB min |
-| wake.ready_us, READY after the start of the run (WAKE at 60 ns) | 1.20 us | |
-| iip3.iip3_dbm, out-of-band, tones at LO + 20 and LO + 39 MHz | 8.20 dBm (2.18 dBm at ss_cold) | 0 dBm min (stretch) |
-| idle.settle_us, bias and TIA common mode within 10 mV, LO stopped | 0.507 us | 1 us max |
-| powerdown.idd_ua, clock held, 20 us | 0.0022 uA (1.02 uA at ff_hot) | 5 uA max |
-| bias_start.start_us, after a 10 us supply ramp | 0 us | 1 us max |
-| tia_loop.pm_deg and cm_pm_deg | 79.2 and 68.4 deg | 45 deg min |
-| sum_loop.pm_deg and cm_pm_deg | 86.3 and 70.4 deg | 45 deg min |
-| phasegen.gap_min_ps to gap_max_ps, 16 arrivals of lo_run | 20.5 to 25.4 ps | 15 to 40 ps |
-| phasegen.edge_max_ps, slowest switch-gate edge | 35.6 ps (46.4 ps at ss_hot) | 40 ps max |
+| Figure | Source | tt | Worst corner | Limit |
+|---|---|---|---|---|
+| tones.cg_db, conversion gain to I against Vs / 2, tone at LO + 4 MHz | extracted core | 23.87 dB | 23.25 dB (ff_hot) | 20 dB min |
+| tones.cg_q_db, the same to Q | extracted core | 23.85 dB | 23.25 dB (ff_hot) |  |
+| tones.s11_db | extracted core | -25.0 dB | -13.5 dB (ss_hot) | -10 dB max |
+| tones.iq_phase_deg, Q against I (Q leading) | extracted core | 90.07 deg | 90.22 deg (ss_hot) | 85 to 95 deg |
+| tones.iq_gain_db, Q against I | extracted core | -0.02 dB | -0.02 dB (tt) | -0.5 to 0.5 dB |
+| tones.power_mw, active power | extracted core | 26.01 mW |  | 27 mW max |
+| wake.cg_db, gain over the 250 ns after READY, from power-down | extracted core | 23.84 dB |  | 20 dB min |
+| wake.ready_us, READY after the start of the run (WAKE at 60 ns) | extracted core | 1.20 us |  |  |
+| iip3.iip3_dbm, out-of-band, tones at LO + 20 and LO + 39 MHz | extracted core | 8.44 dBm | 2.81 dBm (ss_cold) | 0 dBm min (stretch) |
+| idle.settle_us, bias and every common mode within 10 mV of vcm, LO stopped | extracted core | 0.470 us | 0.533 us (ff_hot) | 1 us max |
+| powerdown.idd_ua, clock held either way, 20 us | extracted core | 0.0022 uA | 1.02 uA (ff_hot) | 5 uA max |
+| bias_start.start_us, after a 10 us supply ramp | schematic | 0 us | 0 us | 1 us max |
+| tia_loop.pm_deg and cm_pm_deg | extracted TIA | 77.2 and 64.8 deg | 76.2 and 62.0 deg (ff_cold) | 45 deg min |
+| sum_loop.pm_deg and cm_pm_deg | schematic | 84.4 and 65.3 deg | 82.7 and 62.3 deg (ff_hot, ff_cold) | 45 deg min |
+| model.hr3_db, mean less 3 sigma of 30 samples | model | 36.6 dB | 35.4 dB (ss_cold) | 30 dB min |
+| model.hr5_db, mean less 3 sigma of 30 samples | model | 41.5 dB | 34.7 dB (ss_cold) | 30 dB min |
+| model.hr3_db and hr5_db, no mismatch | model | 49.6 and 53.3 dB |  | 40 dB min (own row) |
+| phasegen.gap_min_ps to gap_max_ps, 16 arrivals of lo_run | extracted switches | 21.3 to 28.8 ps | 15.7 (ff_cold) to 39.4 ps (ss_cold) | 15 to 40 ps |
+| phasegen.edge_max_ps, slowest switch-gate edge | extracted switches | 35.8 ps | 46.8 ps (ss_hot) | 40 ps max |
+| switch_ron.ron_max_ohm | extracted switches | 21.1 ohm | 33.8 ohm (ss_hot) | 40 ohm max |
+| tia_zt.zt_kohm, at 4 MHz | extracted TIA | 1.73 kohm | 1.47 (ff_cold) to 1.98 kohm (ss_hot) | 1.39 to 2.20 kohm |
 
-Over the five corners the conversion gain lies between 23.17 dB (ff_hot) and 23.88 dB (ss_cold), and S11 between -25.4 dB and -13.5 dB (ss_hot). The receiver holds 357 MOSFETs: the phase generator 180, four TIAs of 24, two summers of 24, the bias cell 25 and the switches 8. Rows still open, with their reasons, are listed in `signoff/pending`.
+The receiver holds 371 MOSFETs: the phase generator 194, four TIAs of 24, two summers of 24, the bias cell 25 and the switches 8. The second synchroniser flop and the load dummies account for the phase generator's growth since the first landing. Rows that are not met, and the parts not built yet, are listed in `signoff/pending` with their reasons and best figures.
 
 ## 2. Ports
 
@@ -50,7 +55,7 @@ The macro has the following ports. Supplies are VDD and VSS, 1.62 to 1.98 V.
 | Port | Direction | Description |
 |---|---|---|
 | RFIN | in | RF input, 50 ohm, through an external 100 pF DC block; sits at VCM when awake |
-| CLKP, CLKN | in | Differential 1.26 GHz clock (4 x LO), CMOS levels, held in power-down (CLKP low, CLKN high) |
+| CLKP, CLKN | in | Differential 1.26 GHz clock (4 x LO), CMOS levels; may be held in either state in power-down, and must run when lo_run rises at the end of the precharge step |
 | CLK20 | in | 20 MHz sequencer clock; may stop once WAKE is low, and must run when WAKE rises |
 | RST_N | in | Asynchronous reset of the sequencer, active low |
 | WAKE | in | High to receive; low clears the sequencer at once and powers the receiver down |
@@ -69,27 +74,54 @@ The sequencer steps through the states below on CLK20. WAKE is synchronised by t
 | LO running, baseband settling | 6 | 1 | 1 | 0 | 1 | 0 |
 | Receive | | 1 | 1 | 0 | 1 | 1 |
 
-## 4. Sign-off
+CLKP and CLKN need to run only from the end of the precharge step, because two flip-flops on CLKP synchronise lo_run before both counters start, two to three clock periods after it rises. The wake bench holds the clock until 10 ns before lo_run. The clock may be held again once WAKE is low.
 
-The project needs the `signoff` command of this machine. It runs every bench of `signoff/rx.toml` at the specification's corners and holds each figure to the locked limits in `signoff/rx.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason.
+## 4. Drawn core
+
+The switch bank and the four TIAs are drawn by short Magic scripts that place the kit's device generators and join them with straight wires (`make layout`). The switch bank folds into two mirrored rows of four switches about a central RF star, with the gate pins along the edge where the phase generator abuts, so that no gate line is longer than 36 um. The eight C0 arrays of 3 x 3 MIM units lie beyond the switches. The TIA is mirror-symmetric about its vertical axis, with the input pair in the middle as A B B A units between dummies. Both are clean in DRC (the kit's KLayout deck and Magic's full rules) and match their schematics in LVS.
+
+The following table gives the drawn cells.
+
+| Cell | Size (um) | Row on the block alone, every corner |
+|---|---|---|
+| rx_switches | 380.0 x 225.6 | switch_ron.ron_max_ohm, 13.2 to 33.8 ohm against 40 ohm max |
+| rx_tia | 218 x 125 | tia_zt.zt_kohm, 1.47 to 1.98 kohm against 1.39 to 2.20 kohm |
+
+Magic writes every finger as a device, so `layout/fold.py` folds the extracted netlist back to the schematic's instances and keeps Magic's capacitances (`make extract`). Every whole-receiver bench simulates that netlist. In one `signoff sim` of `tones` at tt on each (the 0.4 us version of the bench), the raw and the folded extractions gave conversion gains of 23.870 and 23.876 dB and S11 of -24.92 and -25.06 dB, the folded one in 10.5 CPU-minutes against 28.5. The plots in `doc/figures/` are written by `make figures` (`layout/plot.py`).
+
+## 5. Model
+
+The model in `model/` takes its parameters from block runs at each corner and mismatch sample, one ngspice process a run: the phase generator driving the switch bank, the switch bank's on-conductance against gate voltage, and the TIAs and summers at 4 MHz. Each path's effective LO is its gate waveform through its own switch's conductance, and the TIA transimpedances and summer weights combine the paths into the I and Q effective LOs, whose third and fifth harmonics give the rejection (Ershadi, dissertation, section 2.4.2). It prints the worse of I and Q. Gain, noise and wake-up are not in the model yet.
+
+## 6. Sign-off
+
+The project needs the `signoff` command of this machine. Three configurations are run side by side, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason.
+
+| Configuration | Kind | Contents |
+|---|---|---|
+| `signoff/rx.toml` | models | Whole receiver, blocks and model at the five locked corners, against the locked limits in `signoff/rx.limits.toml` |
+| `signoff/core.toml` | analog | DRC, LVS and extraction of the switch bank and TIA, one row on each |
+| `signoff/cross.toml` | models | Phase generator at the kit's skewed corners at 1.62 V |
 
 The main bench at the typical corner:
 
     make tones
 
-The tests (unit tests of the measurements, then `signoff run` on every configuration in `signoff/`):
+The tests (unit tests of the measurements, the model and the folding script, then `signoff run` on every configuration in `signoff/`):
 
     make test
 
-## 5. Layout of the repository
+## 7. Layout of the repository
 
 The files are arranged as listed below.
 
 | Path | Contents |
 |---|---|
 | `circuits/` | One hand-written SPICE subcircuit a block, and `rx_top.spice`, which wires them |
+| `layout/` | Magic scripts of the drawn cells, the finger-folding script and the layout plot |
+| `model/` | The harmonic-rejection model and the decks of its block runs |
 | `rtl/` | The sequencer in SystemVerilog, and its vector wrapper for d_cosim |
-| `benches/` | Plain ngspice benches, and `post.py`, which measures their waveforms |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tests/` | Unit tests of the measurements, test inputs and planted faults |
-| `doc/` | The design review and the notes of design failures |
+| `benches/` | Plain ngspice benches, and `post.py` and `phasegen.py`, which measure their waveforms |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
+| `tests/` | Unit tests, test inputs and planted faults |
+| `doc/` | The design review, the notes of design failures and the layout plots |

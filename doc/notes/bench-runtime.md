@@ -18,3 +18,25 @@ The reference for the budget is the first landing's tones run at tt (357 MOSFETs
 | Drawn core folded to the schematic's instances | tones at tt on Magic's raw extraction and on the folded one | cg 23.870 and 23.876 dB, S11 -24.92 and -25.06 dB, 28.5 and 10.5 CPU-minutes |
 
 Three results limit what the levers bought. The step limit is no lever once the clock runs: every clock and gate edge is a breakpoint, and tones needed about 30 000 time points for 0.4 us whatever the limit. The co-simulated sequencer roughly doubles the time points of `wake` once the LO runs (22 480 points to 1.0 us against 12 132 with the sequencer's outputs as sources), and a digital CLK20 from an XSPICE oscillator did not bring that back. The phase generator grew from 180 to 194 MOSFETs with its second synchroniser flop and its load dummies, and the extracted core costs about 15 % more per time point than the schematic with no wire loads.
+
+## 3. CI runs of this design
+
+Two `.ci/run` runs were made on clean clones, the first on commit 24ebc4e (tones over 0.4 us, six crossed corners) and the second on commit 1c2a475 (tones over 0.3 us, four crossed corners, longest benches listed first). The machine slowed down between them: the first landing's tones run at tt (a worktree of its commit, `signoff sim` at tt) took 10.4 CPU-minutes alone before the first run and 21.9 alone after the second. The minutes below are the wall time of each run folder, taken from its files, with up to 8 runs sharing 8 cores.
+
+| Bench | Runs | First run, minutes | Second run, minutes | Longest run, second |
+|---|---|---|---|---|
+| iip3 | 3 | 64.2 | 110.9 | 39.0 |
+| wake | 1 | 35.0 | 57.2 | 57.2 |
+| tones | 5 | 67.3 | 54.6 | 12.6 |
+| model | 155 | 24.0 | 48.0 | 0.5 |
+| phasegen | 5 | 16.0 | 34.3 | 7.2 |
+| phasegen in cross.toml | 6, then 4 | 44.0 | 28.1 | 7.4 |
+| idle | 5 | 6.9 | 6.7 | 1.5 |
+| powerdown, loops, bias_start, core rows | 30 | 2.5 | 3.3 | 0.4 |
+
+| Whole CI | First run | Second run |
+|---|---|---|
+| User CPU time (`time` of `.ci/run`) | 217 CPU-minutes | 308 CPU-minutes |
+| Wall time | 36.4 minutes | 58.8 minutes |
+
+Against the budget of the plan, scaled by 10.4 over 13 minutes, the first run used 217 CPU-minutes of 176 and 36 minutes of wall time against 24, and the wake run alone took 35 minutes against 20 a run. Scaled by 21.9 over 13 minutes for the second run, the budget is 370 CPU-minutes, 51 minutes of wall time and 42 minutes a run, against 308 CPU-minutes, 59 minutes and a wake run of 57 minutes. The budget is not met in either reading. The wake run sets the wall time, because the co-simulated sequencer doubles its time points once the LO runs, and the three iip3 runs cost as much as the five tones runs. On a 2-core machine the first run's 217 CPU-minutes would take about 110 minutes, close to CI's limit of 120.

@@ -34,7 +34,7 @@ The phasegen bench (16 arrivals of lo_run across one clock period, phase generat
 | sf_cold_high | 0 | 0 | 18.2 | 25.3 | 29.3 | 4.08 |
 | sf_hot_high | 0 | 0 | 17.3 | 24.2 | 34.3 | 4.45 |
 
-The start is clean at every corner. The largest gap misses 40 ps at sf_cold_low, and the slowest edge misses 40 ps at the three hot corners at 1.62 V, for the reasons given in "rx_phasegen: eight-phase LO generator", section 7. With the extracted switch bank as load, as CI runs it, the first `.ci/run` of this design read a gap of 49.0 ps at sf_cold_low and edges of 45.1 ps (sf_hot_low), 42.9 ps (fs_hot_low), 41.7 ps (ff_hot_low) and 40.5 ps (sf_cold_low), and 15.14 ps of smallest gap at ss_cold_high. The four skewed corners at 1.62 V are kept in `signoff/cross.toml` with the phasegen rows, and the rows they miss stand in `signoff/pending`, with ff_hot_low's edge listed there too. The two crossings and the four skewed corners at 1.98 V are not rerun in CI, to hold its run time.
+The start is clean at every corner. The largest gap misses 40 ps at sf_cold_low, and the slowest edge misses 40 ps at the three hot corners at 1.62 V, for the reasons given in "rx_phasegen: eight-phase LO generator", section 7. With the extracted switch bank as load, as CI runs it, the first `.ci/run` of this design read a gap of 49.0 ps at sf_cold_low and edges of 45.1 ps (sf_hot_low), 42.9 ps (fs_hot_low), 41.7 ps (ff_hot_low) and 40.5 ps (sf_cold_low), and 15.14 ps of smallest gap at ss_cold_high. The four skewed corners at 1.62 V are kept in `signoff/cross.toml` with the phasegen rows, and the rows they miss stand in `signoff/pending`, with ff_hot_low's edge listed there too. The two crossings and the other skewed corners at 1.98 V are not rerun in CI, to hold its run time.
 
 ## 3. Amplifiers, bias and switches
 
@@ -54,3 +54,32 @@ The loop benches, the bias start-up bench and the switch bank's on-resistance ga
 | sf_hot_high | 78.1 / 66.5 | 361 | 82.8 / 68.5 | 374 | 0 | 108 | 21.3 |
 
 Every row held, with at least 63.9 deg of margin and 177 mV of tail headroom (sf_cold_low, where the slow NMOS raises the first stage's output).
+
+## 4. Whole receiver with the LO stopped
+
+The idle bench (the whole receiver from enable, and from every baseband node held at VDD until 300 ns) gave the figures below, with the summer's final CMFB pair. The common-mode offset is the largest of the four TIA and two summer outputs against vcm, and vcm is given against VDD / 4.
+
+| Corner | Settle from enable (us) | Settle from latched (us) | Worst offset (mV) | vcm error (%) |
+|---|---|---|---|---|
+| ss_cold_high | 0.417 | 0.415 | +2.6 | -0.61 |
+| ff_hot_low | 0.511 | 0.483 | -4.6 | -0.45 |
+| fs_cold_low | 0.425 | 0.428 | +8.7 | -0.49 |
+| fs_hot_low | 0.545 | 0.517 | +7.1 | -0.47 |
+| fs_cold_high | 0.451 | 0.450 | +5.3 | -0.51 |
+| fs_hot_high | 0.544 | 0.539 | +2.4 | -0.52 |
+| sf_cold_low | 0.440 | 0.425 | -4.2 | -0.61 |
+| sf_hot_low | 0.488 | 0.428 | -5.8 | -0.55 |
+| sf_cold_high | 0.437 | 0.416 | -4.7 | -0.61 |
+| sf_hot_high | 0.496 | 0.491 | -6.9 | -0.60 |
+
+With the first summer, whose CMFB pair was 9 um wide, the summer outputs ended 10.5 mV below vcm at sf_hot_high and 9.8 mV above it at fs_cold_low, and idle failed at sf_hot_high. The pair is now 18 um wide (gm/ID near 10), which took those to -6.9 and +8.7 mV and the summer's common-mode margin from about 68 to 63 deg. The worst offset is the summer's at every corner; the TIA outputs stay within 7 mV.
+
+## 5. Result
+
+Every block worked at every crossed and skewed corner. What failed, and what was done:
+
+| Block | Case | Outcome |
+|---|---|---|
+| rx_phasegen | counter B one count off at fs_cold_low; one overlap at fs_hot_low with a single synchroniser flop | Mended (B slaved to A, two-flop synchroniser); rows pg_order and pg_overlap in `signoff/cross.toml` |
+| rx_phasegen | gap over 40 ps at sf_cold_low; edges over 40 ps at the hot corners at 1.62 V | Listed in `signoff/pending` with their figures |
+| rx_summer | output common mode 10.5 mV below vcm at sf_hot_high | Mended (CMFB pair 9 to 18 um); listed in `signoff/pending` (crossed_idle), because an idle run at a fifth corner would add to CI's run time |
