@@ -13,6 +13,7 @@ The reference for the budget is the first landing's tones run at tt (357 MOSFETs
 | Lever | Check | Result |
 |---|---|---|
 | tones 0.6 us to 0.4 us, fit over 0.15 to 0.4 us | the same tt waveform fitted over 0.35 to 0.6 us and 0.15 to 0.4 us | cg 23.815 and 23.812 dB, S11 -24.24 and -24.19 dB |
+| tones 0.4 us to 0.3 us, fit over 0.05 to 0.3 us | the first CI run's 0.4 us waveforms at all five corners, fitted over 0.15 to 0.4 us and 0.05 to 0.3 us | cg within 0.016 dB (ss_hot), S11 within 0.03 dB |
 | iip3 1.3 us to 0.9 us, fit over 0.3 to 0.9 us with the 1 MHz product at 0.6 of a period | the same waveform fitted over 0.3 to 1.3 us and 0.3 to 0.9 us | 7.27 and 7.32 dBm at tt, 2.01 and 2.15 dBm at ss_cold |
 | wake: bench clock held until 10 ns before lo_run, step limit 200 ps | the 20 ps run against the 200 ps run at tt, clock from 880 ns in both | cg after READY 23.861 and 23.843 dB, 46 and 37 CPU-minutes |
 | Drawn core folded to the schematic's instances | tones at tt on Magic's raw extraction and on the folded one | cg 23.870 and 23.876 dB, S11 -24.92 and -25.06 dB, 28.5 and 10.5 CPU-minutes |
