@@ -9,7 +9,7 @@ BUILD   := build
 RTL     := rtl/rx_sequencer.sv rtl/rx_sequencer_cosim.sv
 VVP     := $(BUILD)/rtl/rx_sequencer.vvp
 
-.PHONY: all rtl layout figures test unit signoff tones sim clean
+.PHONY: all rtl layout figures extract test unit signoff tones sim clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS   := rx_switches rx_tia
@@ -47,7 +47,6 @@ figures: $(LAYOUT)
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 FOLDED    := $(CELLS:%=$(BUILD)/extracted/%.folded.spice)
 
-.PHONY: extract
 extract: $(FOLDED)
 
 $(EXTRACTED): $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds circuits/%.spice

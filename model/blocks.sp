@@ -71,45 +71,18 @@ print v(vcm) v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n) v(ioutp) v(
 
 * TIA and summer responses, one branch pair driven at a time
 save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
-alter ipair0 acmag=0.5
-ac lin 1 @if_hz@ @if_hz@
-let t0 = v(t0p) - v(t0n)
-let t1 = v(t1p) - v(t1n)
-let t2 = v(t2p) - v(t2n)
-let t3 = v(t3p) - v(t3n)
-let vi = v(ioutp) - v(ioutn)
-let vq = v(qoutp) - v(qoutn)
-wrdata model_baseband0.txt t0 t1 t2 t3 vi vq
-alter ipair0 acmag=0
-alter ipair1 acmag=0.5
-ac lin 1 @if_hz@ @if_hz@
-let t0 = v(t0p) - v(t0n)
-let t1 = v(t1p) - v(t1n)
-let t2 = v(t2p) - v(t2n)
-let t3 = v(t3p) - v(t3n)
-let vi = v(ioutp) - v(ioutn)
-let vq = v(qoutp) - v(qoutn)
-wrdata model_baseband1.txt t0 t1 t2 t3 vi vq
-alter ipair1 acmag=0
-alter ipair2 acmag=0.5
-ac lin 1 @if_hz@ @if_hz@
-let t0 = v(t0p) - v(t0n)
-let t1 = v(t1p) - v(t1n)
-let t2 = v(t2p) - v(t2n)
-let t3 = v(t3p) - v(t3n)
-let vi = v(ioutp) - v(ioutn)
-let vq = v(qoutp) - v(qoutn)
-wrdata model_baseband2.txt t0 t1 t2 t3 vi vq
-alter ipair2 acmag=0
-alter ipair3 acmag=0.5
-ac lin 1 @if_hz@ @if_hz@
-let t0 = v(t0p) - v(t0n)
-let t1 = v(t1p) - v(t1n)
-let t2 = v(t2p) - v(t2n)
-let t3 = v(t3p) - v(t3n)
-let vi = v(ioutp) - v(ioutn)
-let vq = v(qoutp) - v(qoutn)
-wrdata model_baseband3.txt t0 t1 t2 t3 vi vq
+foreach pair 0 1 2 3
+  alter ipair$pair acmag=0.5
+  ac lin 1 @if_hz@ @if_hz@
+  let t0 = v(t0p) - v(t0n)
+  let t1 = v(t1p) - v(t1n)
+  let t2 = v(t2p) - v(t2n)
+  let t3 = v(t3p) - v(t3n)
+  let vi = v(ioutp) - v(ioutn)
+  let vq = v(qoutp) - v(qoutn)
+  wrdata model_baseband{$pair}.txt t0 t1 t2 t3 vi vq
+  alter ipair$pair acmag=0
+end
 .endc
 
 .end
