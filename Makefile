@@ -9,7 +9,7 @@ BUILD   := build
 RTL     := rtl/rx_sequencer.sv rtl/rx_sequencer_cosim.sv
 VVP     := $(BUILD)/rtl/rx_sequencer.vvp
 
-.PHONY: all rtl layout figures extract test unit signoff tones sim clean
+.PHONY: all rtl flow layout figures extract test unit signoff plots results tones sim clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS   := rx_switches rx_tia
@@ -27,6 +27,14 @@ $(VVP): $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 # ------------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+# Its work folder is build/flow, where it also writes the sequencer's leakage
+# for the power-down bench.
+flow:
+	sh flow/run.sh
+
+# ------------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------------
 layout: $(LAYOUT)
@@ -42,6 +50,16 @@ PYTHON_EXE ?= python3
 
 figures: $(LAYOUT)
 	for cell in $(CELLS); do $(PYTHON_EXE) layout/plot.py $(BUILD)/layout/$$cell.gds doc/figures/$$cell.png 800 || exit 1; done
+
+# Datasheet curves and tables from the last sign-off run, committed; RUN names
+# that run in each figure
+RUN ?= signoff run of the working tree
+
+plots:
+	$(PYTHON) doc/plots.py $(BUILD)/signoff/rx doc/figures "$(RUN)"
+
+results:
+	$(PYTHON) doc/results.py rx core cross > $(BUILD)/results.md
 
 # Magic's extraction, matched against the schematic, then its fingers folded
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
@@ -65,7 +83,7 @@ unit:
 # The configurations run side by side; each log is printed when all are done.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: rtl extract
+signoff: rtl extract flow
 	@mkdir -p $(BUILD)/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config >$(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \

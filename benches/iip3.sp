@@ -53,7 +53,7 @@ vport   port rfin 0
 .include rx_dut.inc
 
 .save v(emf) v(emfr) v(ioutp) v(ioutn)
-.tran 20p 0.9u 0 20p
+.tran 20p 0.7u 0 20p
 
 .control
 run

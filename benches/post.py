@@ -175,7 +175,7 @@ def iip3(folder, tone_low_hz, tone_high_hz, reference_hz, start, stop):
     im3 = 2 * low - high
     emf = phasors(time, column(data, "emf_tone"), [tone_low_hz, tone_high_hz])
     emf_reference = phasors(time, column(data, "emf_reference"), [reference_hz])[0]
-    # The 1 MHz product gets 0.6 of a period in the window. Every other term
+    # The 1 MHz product gets 0.55 of a period in the window. Every other term
     # lies 2 MHz or more away, so the fit still separates it from DC.
     terms = [abs(im3), reference, low, high, high - low, 2 * high - low]
     out = phasors(time, column(data, "v_i"), terms, cycles=0.5)

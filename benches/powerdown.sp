@@ -27,6 +27,10 @@ cblock  src rfin 100p
 
 .include rx_dut.inc
 
+* Synthesised sequencer's leakage, written by make flow from the kit's ff
+* Liberty at 100 C and 1.95 V and drawn at every corner as a bound
+.include ../build/flow/seq_leakage.inc
+
 * The current is read from a transient, because a failed operating point
 * would fall back to one silently and could leave a latch undecided.
 .save i(vdd)

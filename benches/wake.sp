@@ -16,31 +16,25 @@ wake: whole receiver with its sequencer, from power-down through READY
 vdd     vdd 0 {vdd}
 
 * ------------------------------------------------------------------------------
-* Sequencer in Icarus, 20 MHz clock, WAKE at 60 ns
+* Sequencer outputs
 * ------------------------------------------------------------------------------
-vclk20  clk20_s 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
-vrstn   rstn_s 0 pwl(0 0 20n 0 21n {vdd})
-vwake   wake_s 0 pwl(0 0 60n 0 61n {vdd})
-rclk20  clk20_s clk20 50
-rrstn   rstn_s rst_n 50
-rwake   wake_s wake 50
-cclk20  clk20 0 5f
-crstn   rst_n 0 5f
-cwake   wake 0 5f
-asample [clk20 rst_n wake] [dclk20 drst_n dwake] sample
-* one threshold: a bridge input between two thresholds is X to Icarus, and
-* 0 to X and X to 1 are two rising edges, which double-clocked the sequencer
-.model sample adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
-asequencer [dclk20 drst_n dwake] [dbias dcmfb dpre drun dready] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rx_sequencer.vvp"]
-adrive  [dbias dcmfb dpre drun dready] [bias_d cmfb_d pre_d run_d ready] drive
-.model drive dac_bridge(out_low=0 out_high={vdd} t_rise=150p t_fall=150p)
-* output resistance of a small standard-cell driver
+* The sequencer runs first, alone in d_cosim (control section), and its edges
+* are replayed here as 150 ps ramps through the same 1 kohm. It takes no input
+* from the receiver, so the receiver sees the same waveforms. Any event-driven
+* instance in this circuit, even an idle bridge, more than doubles its time
+* points once the clock runs (16 200 against 6 900 for the phase generator
+* alone over 100 ns).
+.param bias_at=2u cmfb_at=2u pre_at=2u pre_end=3u run_at=2u ready_at=2u
+.param ramp=150p
+vbias   bias_d 0 pwl(0 0 {bias_at - ramp/2} 0 {bias_at + ramp/2} {vdd})
+vcmfb   cmfb_d 0 pwl(0 0 {cmfb_at - ramp/2} 0 {cmfb_at + ramp/2} {vdd})
+vpre    pre_d  0 pwl(0 0 {pre_at - ramp/2} 0 {pre_at + ramp/2} {vdd} {pre_end - ramp/2} {vdd} {pre_end + ramp/2} 0)
+vrun    run_d  0 pwl(0 0 {run_at - ramp/2} 0 {run_at + ramp/2} {vdd})
+vready  ready  0 pwl(0 0 {ready_at - ramp/2} 0 {ready_at + ramp/2} {vdd})
 rbias   bias_d bias_en 1k
 rcmfb   cmfb_d cmfb_en 1k
 rpre    pre_d precharge 1k
 rrun    run_d lo_run 1k
-rready  ready 0 100k
 
 * ------------------------------------------------------------------------------
 * Clock, 1.26 GHz differential, 50 ps edges
@@ -71,6 +65,57 @@ vport   port rfin 0
 .tran 20p 1.46u 0 200p
 
 .control
+* ------------------------------------------------------------------------------
+* Sequencer alone in d_cosim, 20 MHz clock, WAKE at 60 ns
+* ------------------------------------------------------------------------------
+* A second circuit, entered line by line so that $ROOT reaches its model line.
+* The input bridge has one threshold: a bridge input between two thresholds is
+* X to Icarus, and 0 to X and X to 1 are two rising edges, which double-clocked
+* the sequencer.
+circbyline wake sequencer in d_cosim
+circbyline .param vdd=1.8
+circbyline vclk20  clk20_s 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+circbyline vrstn   rstn_s 0 pwl(0 0 20n 0 21n {vdd})
+circbyline vwake   wake_s 0 pwl(0 0 60n 0 61n {vdd})
+circbyline rclk20  clk20_s clk20 50
+circbyline rrstn   rstn_s rst_n 50
+circbyline rwake   wake_s wake 50
+circbyline cclk20  clk20 0 5f
+circbyline crstn   rst_n 0 5f
+circbyline cwake   wake 0 5f
+circbyline asample [clk20 rst_n wake] [dclk20 drst_n dwake] sample
+circbyline .model sample adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
+circbyline asequencer [dclk20 drst_n dwake] [dbias dcmfb dpre drun dready] sequencer
+circbyline .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rx_sequencer.vvp"]
+circbyline adrive  [dbias dcmfb dpre drun dready] [bias_d cmfb_d pre_d run_d ready_d] drive
+circbyline .model drive dac_bridge(out_low=0 out_high={vdd} t_rise=150p t_fall=150p)
+circbyline rbias   bias_d 0 1meg
+circbyline rcmfb   cmfb_d 0 1meg
+circbyline rpre    pre_d 0 1meg
+circbyline rrun    run_d 0 1meg
+circbyline rready  ready_d 0 1meg
+circbyline .end
+save v(bias_d) v(cmfb_d) v(pre_d) v(run_d) v(ready_d)
+tran 100p 1.46u
+meas tran bias_at  when v(bias_d)=0.9 rise=1
+meas tran cmfb_at  when v(cmfb_d)=0.9 rise=1
+meas tran pre_at   when v(pre_d)=0.9 rise=1
+meas tran pre_end  when v(pre_d)=0.9 fall=1
+meas tran run_at   when v(run_d)=0.9 rise=1
+meas tran ready_at when v(ready_d)=0.9 rise=1
+
+* ------------------------------------------------------------------------------
+* Receiver with the sequencer's edges
+* ------------------------------------------------------------------------------
+* The newest circuit is number 1, so the receiver is number 2.
+setcirc 2
+alterparam bias_at=$&bias_at
+alterparam cmfb_at=$&cmfb_at
+alterparam pre_at=$&pre_at
+alterparam pre_end=$&pre_end
+alterparam run_at=$&run_at
+alterparam ready_at=$&ready_at
+reset
 run
 linearize
 let v_i = v(ioutp) - v(ioutn)

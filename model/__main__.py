@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import importlib
 import math
+import os
 import sys
 
 import numpy as np
@@ -13,6 +15,11 @@ from . import blocks as runs
 from . import harmonics as hr
 
 SETTLE_LIMIT = 1e-3          # period-to-period change against the fundamental
+
+# Parts that run on the nominal circuit of each corner only, never on a
+# mismatch sample. Each module has simulate(folder, header, netlist, vdd),
+# returning CPU-seconds, and evaluate(folder, blocks), returning figures.
+NOMINAL_PARTS = ["wake", "gain", "noise"]
 
 
 # ------------------------------------------------------------------------------
@@ -101,14 +108,26 @@ def evaluate(blocks, table=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
     parser.add_argument("--results", help="a folder of block results to evaluate, with no simulation")
+    parser.add_argument("--sample", action="store_true", help="the folder holds a mismatch sample")
     args = parser.parse_args(argv)
 
     try:
+        parts = [importlib.import_module(f".{name}", __package__) for name in NOMINAL_PARTS]
         if args.results:
             folder, cpu = args.results, None
+            nominal = not args.sample
         else:
             folder, cpu = runs.run_from_environment()
-        figures = evaluate(runs.read_blocks(folder), table=sys.stderr)
+            nominal = os.environ.get("SIGNOFF_SEED", "") in ("", "0")
+            if nominal:
+                for part in parts:
+                    cpu += part.simulate(folder, os.environ["SIGNOFF_HEADER"],
+                                         os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDD"])
+        blocks = runs.read_blocks(folder)
+        figures = evaluate(blocks, table=sys.stderr)
+        if nominal:
+            for part in parts:
+                figures |= part.evaluate(folder, blocks)
     except (ModelError, np.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -93,27 +93,29 @@ def write_decks(folder, header, netlist, vdd, seed):
     return blocks
 
 
-def simulate(deck):
-    """Run the deck in its folder; returns the CPU-seconds that ngspice took."""
+def run_deck(deck, log, outputs):
+    """Run ngspice on a deck in its folder; returns its CPU-seconds."""
     folder = deck.parent
-    for name in [GATES, SWITCHES, OPERATING_POINT, *BASEBAND]:
+    for name in outputs:
         (folder / name).unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / LOG, "w") as log:
+    with open(folder / log, "w") as stream:
         try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
                                   stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
         except FileNotFoundError:
             raise ModelError("ngspice is not on the path")
         except subprocess.TimeoutExpired:
-            raise ModelError(f"ngspice ran past {TIMEOUT_S} s; see {folder / LOG}")
+            raise ModelError(f"ngspice ran past {TIMEOUT_S} s; see {folder / log}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = (folder / LOG).read_text(errors="replace")
+    text = (folder / log).read_text(errors="replace")
     if done.returncode != 0:
-        raise ModelError(f"ngspice exited with {done.returncode}; see {folder / LOG}")
+        raise ModelError(f"ngspice exited with {done.returncode}; see {folder / log}")
     if found := FAILURES.search(text):
         line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n")[0].strip()
-        raise ModelError(f"ngspice: {line}; see {folder / LOG}")
+        raise ModelError(f"ngspice: {line}; see {folder / log}")
+    if missing := [name for name in outputs if not (folder / name).is_file()]:
+        raise ModelError(f"ngspice wrote no {', '.join(missing)}; see {folder / log}")
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
@@ -125,7 +127,7 @@ def run_from_environment():
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = write_decks(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                        os.environ["SIGNOFF_VDD"], os.environ.get("SIGNOFF_SEED", ""))
-    return folder, simulate(deck)
+    return folder, run_deck(deck, LOG, [GATES, SWITCHES, OPERATING_POINT, *BASEBAND])
 
 
 # ------------------------------------------------------------------------------

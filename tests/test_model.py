@@ -89,7 +89,8 @@ def write_results(folder, blocks):
 
 
 def run_model(folder):
-    return subprocess.run([sys.executable, "-m", "model", "--results", str(folder)], cwd=ROOT,
+    """The harmonic-rejection results of a mismatch sample, with no nominal-only parts."""
+    return subprocess.run([sys.executable, "-m", "model", "--results", str(folder), "--sample"], cwd=ROOT,
                           capture_output=True, text=True)
 
 

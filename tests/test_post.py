@@ -284,7 +284,7 @@ def test_idle_fails_a_missing_case(tmp_path):
 
 
 def test_iip3_bench_in_a_short_window(tmp_path):
-    time = np.arange(0, 0.9e-6, 20e-12)
+    time = np.arange(0, 0.7e-6, 20e-12)
     tone_amplitude, reference_amplitude, gain = 0.06325, 0.004, 15.0
     # tone at -20 dBm incident; IM3 set for an intercept of +5 dBm
     tone_dbm, intercept = post.dbm(tone_amplitude / 2), 5.0
@@ -296,12 +296,12 @@ def test_iip3_bench_in_a_short_window(tmp_path):
                "emf_reference": tone(time, reference_amplitude, LO + 3e6),
                "v_i": v_i}
     write_table(tmp_path / "iip3.dat", columns)
-    found = post.iip3(tmp_path, LO + 20e6, LO + 39e6, LO + 3e6, 0.3e-6, 0.9e-6)
+    found = post.iip3(tmp_path, LO + 20e6, LO + 39e6, LO + 3e6, 0.15e-6, 0.7e-6)
     assert found["iip3_dbm"] == pytest.approx(intercept, abs=0.01)
     assert found["inband_gain_db"] == pytest.approx(20 * math.log10(gain), abs=1e-3)
     # a window past the end of the run fails
     with pytest.raises(post.MeasureError):
-        post.iip3(tmp_path, LO + 20e6, LO + 39e6, LO + 3e6, 0.3e-6, 1.3e-6)
+        post.iip3(tmp_path, LO + 20e6, LO + 39e6, LO + 3e6, 0.15e-6, 0.9e-6)
 
 
 def test_main_rejects_unknown_bench_and_prints_nothing(tmp_path, monkeypatch, capsys):

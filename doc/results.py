@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# results.py  datasheet tables from the sign-off values
+# ------------------------------------------------------------------------------
+"""Writes one Markdown table a configuration, every row at every corner with its
+limit and source, from signoff/NAME.toml and build/signoff/NAME/spec/values.csv.
+
+    python3 doc/results.py rx core cross > build/results.md"""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class ResultError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def load_config(name):
+    """Rows and corners of a configuration, its includes merged."""
+    path = ROOT / "signoff" / f"{name}.toml"
+    if not path.is_file():
+        raise ResultError(f"{path} is missing")
+    config = tomllib.loads(path.read_text())
+    rows, corners = list(config.get("spec", [])), list(config.get("corner", []))
+    for include in ([config["include"]] if isinstance(config.get("include"), str) else config.get("include", [])):
+        part = tomllib.loads((ROOT / include).read_text())
+        rows += part.get("spec", [])
+        corners += part.get("corner", [])
+    if not rows or not corners:
+        raise ResultError(f"{path}: no rows or no corners")
+    return rows, [corner["name"] for corner in corners]
+
+
+def load_values(name):
+    path = ROOT / "build" / "signoff" / name / "spec" / "values.csv"
+    if not path.is_file():
+        raise ResultError(f"{path} is missing")
+    with open(path) as stream:
+        table = list(csv.DictReader(stream))
+    values = {}
+    for line in table:
+        try:
+            # a sampled row reads "corner, 3sigma of 30 samples" and gives both ends
+            key = (line["row"], line["where"].split(",")[0].strip())
+            values.setdefault(key, []).append((float(line["value"]), line["netlist"]))
+        except (KeyError, ValueError, AttributeError):
+            raise ResultError(f"{path}: unread line {line}")
+    return values
+
+
+def worst(row, found):
+    """The value that stands furthest against the row's limit."""
+    if row.get("min") is not None and row.get("max") is None:
+        return min(found)
+    if row.get("max") is not None and row.get("min") is None:
+        return max(found)
+    if len(found) != 1:
+        raise ResultError(f"row {row['name']}: {len(found)} values under a two-sided limit")
+    return found[0]
+
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    text = f"{low:g} to {high:g}" if low is not None and high is not None else \
+        f"min {low:g}" if low is not None else f"max {high:g}"
+    if row.get("statistic"):
+        text += f", {row['statistic']} of {row.get('samples', '')}"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def source_text(row, netlists):
+    if row["figure"].startswith("model."):
+        return "model"
+    return ", ".join(sorted(netlists)) or "not measured"
+
+
+def table(name):
+    rows, corners = load_config(name)
+    values = load_values(name)
+    lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | Source |",
+             "|---|---|---|" + "---|" * len(corners) + "---|"]
+    for row in rows:
+        cells, netlists = [], set()
+        for corner in corners:
+            found = values.get((row["name"], corner))
+            if row.get("corners") is not None and corner not in row["corners"]:
+                cells.append("")
+            elif found is None:
+                cells.append("not run")
+            else:
+                value, netlist = worst(row, found)
+                cells.append(f"{value:.4g}")
+                netlists.add(netlist)
+        lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | "
+                     + " | ".join(cells) + f" | {source_text(row, netlists)} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) < 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        for name in argv[1:]:
+            print(f"Configuration {name}:\n\n{table(name)}\n")
+    except (ResultError, tomllib.TOMLDecodeError) as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

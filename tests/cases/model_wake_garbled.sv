@@ -1,0 +1,10 @@
+// PRECHARGE_CYCLES as a sized literal, which the model does not read
+module rx_sequencer #(
+    parameter int BIAS_CYCLES      = 8,
+    parameter int PRECHARGE_CYCLES = 4'd6,
+    parameter int SETTLE_CYCLES    = 6
+) (
+    input  logic clk20
+);
+  logic [3:0] count, count_next;
+endmodule

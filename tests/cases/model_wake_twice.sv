@@ -1,0 +1,11 @@
+// BIAS_CYCLES declared twice
+module rx_sequencer #(
+    parameter int BIAS_CYCLES      = 8,
+    parameter int BIAS_CYCLES      = 9,
+    parameter int PRECHARGE_CYCLES = 6,
+    parameter int SETTLE_CYCLES    = 6
+) (
+    input  logic clk20
+);
+  logic [3:0] count, count_next;
+endmodule

@@ -1,0 +1,55 @@
+# ------------------------------------------------------------------------------
+# test_results.py  datasheet table reader
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+import results  # noqa: E402
+
+LOW  = (35.4, "schematic")
+HIGH = (54.1, "schematic")
+
+
+@pytest.mark.parametrize("found", [[LOW, HIGH], [HIGH, LOW]])
+def test_worst_of_a_lower_limit_is_the_least(found):
+    assert results.worst({"name": "hr3", "min": 30}, found) == LOW
+
+
+@pytest.mark.parametrize("found", [[LOW, HIGH], [HIGH, LOW]])
+def test_worst_of_an_upper_limit_is_the_greatest(found):
+    assert results.worst({"name": "nf", "max": 10}, found) == HIGH
+
+
+def test_two_values_under_a_two_sided_limit_fail():
+    with pytest.raises(results.ResultError):
+        results.worst({"name": "iq_gain", "min": -0.5, "max": 0.5}, [LOW, HIGH])
+
+
+def test_sampled_rows_fold_to_their_corner(tmp_path, monkeypatch):
+    spec = tmp_path / "build" / "signoff" / "rx" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        'hr3,"ss_cold, 3sigma of 30 samples",35.36,dB,schematic\n'
+        'hr3,"ss_cold, 3sigma of 30 samples",54.15,dB,schematic\n'
+        "cg,tt,23.87,dB,extracted\n")
+    monkeypatch.setattr(results, "ROOT", tmp_path)
+    values = results.load_values("rx")
+    assert sorted(values[("hr3", "ss_cold")]) == [(35.36, "schematic"), (54.15, "schematic")]
+    assert values[("cg", "tt")] == [(23.87, "extracted")]
+
+
+@pytest.mark.parametrize("text", ["", "row,where,value,unit,netlist\ncg,tt,high,dB,extracted\n"])
+def test_missing_or_garbled_values_fail(tmp_path, monkeypatch, text):
+    spec = tmp_path / "build" / "signoff" / "rx" / "spec"
+    spec.mkdir(parents=True)
+    if text:
+        (spec / "values.csv").write_text(text)
+    monkeypatch.setattr(results, "ROOT", tmp_path)
+    with pytest.raises(results.ResultError):
+        results.load_values("rx")
