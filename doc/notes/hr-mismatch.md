@@ -31,6 +31,20 @@ Over the eight paths of a sample, the delay of each path LO (gate waveform throu
 
 One attempt was made on the nominal pattern. The model's per-path delays at tt showed the paths that start on a slave fed from the master's inverse (paths 4 to 7) late against the others, which comes from those slaves rising about 3 ps later and falling about 3 ps earlier than their partners. Copies of the phase generator with those slaves' PMOS 2.5 % wider and NMOS 2.5 % narrower brought the spread of the nominal path delays at tt from 1.42 ps to 0.49 ps (1.03 ps at ss_cold), but the nominal rejection moved by less than 0.1 dB (HR3 49.57 against 49.59 dB at tt, 48.27 against 48.30 dB at ss_cold). So the nominal pattern is not what limits the rejection, and the copy was not kept because it would have moved the gap trims. These were nominal runs of the model bench on private copies, one per corner.
 
-## 4. Fix
+Four more attempts scaled groups of phase-generator devices on private copies (`signoff sim` of the model bench at ss_cold with 30 samples on a private configuration that replaces only rx_phasegen's schematic). Widths, junction areas and finger counts were scaled together, so every finger stays at its drawn width. The table below gives the results against the design as it stands, on the same seeds.
 
-No fix has been made yet. The phase generator must bring its path delay spread at ss_cold to about 0.7 ps, first its nominal pattern and then its mismatch, for example by larger devices in the last driver stages. The TIAs and switches each hold about 42 to 44 dB alone, so both also need margin if the 40 dB target is to hold with all blocks together.
+| Attempt | Change | HR3, mean less 3 sigma | HR5, mean less 3 sigma | Nominal HR3 and HR5 | Path delay sigma, mean of samples |
+|---|---|---|---|---|---|
+| Design | none | 35.4 dB | 34.7 dB | 48.3 and 47.9 dB | 1.86 ps |
+| 2 | Counter slaves 2 x | no figure | no figure | no figure | the LO never settled |
+| 3 | AOI gates 2 x | 28.0 dB | 26.4 dB | (22 samples) | 2.29 ps |
+| 4 | Counter flops and clock receivers 2 x | 37.3 dB | 37.8 dB | 45.0 and 44.1 dB | 1.84 ps |
+| 5 | As 4, with the six phase dummies 2 x | 36.3 dB | 36.7 dB | 49.5 and 51.0 dB | 1.28 ps |
+
+Attempt 2 broke the counters, because the masters (4/8 um) could not drive the doubled slave gates within half a clock at ss_cold, and no sample gave a settled LO. Attempt 3 loaded the phase nodes with twice the gate area, which slowed their edges and made the slaves' mismatch count for more (8 of the 30 samples did not settle within the model's window). Attempt 4 cut the mismatch part of the path delays from about 1.0 ps to 0.5 ps, but left phase0 and phase6 late, because the master inputs they drive had doubled while the dummies on the other phases had not. Attempt 5 doubled the dummies as well. It brought the phase generator's own rejection at ss_cold (every other block ideal) from 37.4 and 32.9 dB to 41.4 and 41.1 dB, but with the TIAs (44.7 dB alone) and the switches (43.3 dB alone) the receiver still reads only 36.3 and 36.7 dB.
+
+None was kept. The phasegen bench of attempt 4 at tt drew 5.32 mA against 3.87 mA, 2.6 mW more, which passes the 27 mW active-power row (26.0 mW today), and its faster phase edges removed the non-overlap gap (144 overlaps at tt, 400 at ss_cold), because the gap is the race between each AOI gate's NMOS stack and its PMOS.
+
+## 4. Outcome
+
+The 30 dB limit of rows hr3 and hr5 holds at every corner, and the 40 dB design target is missed at three corners of five (best figures in `signoff/pending`). Five recorded attempts show the reason. The phase generator alone can reach the target only with about 1.5 mA more current, which the power row does not leave, and a new gap trim. Beyond it, the TIAs and switches each hold only 43 to 45 dB alone at ss_cold, so they need larger matched devices too.

@@ -1,6 +1,6 @@
 # Conversion gain and noise figure of the model
 
-The model's gain and noise parts run once a corner, on the nominal circuit only, after the block runs of the harmonic-rejection part. They reuse its gate waveforms, switch conductance curves, TIA transimpedances and summer weights, and each adds one ngspice deck of its own (`model/gain.sp`, `model/noise.sp`) in the run folder. Both decks load the TIA and summer circuit of `model/baseband.sp` with no seed. The RF port comes from `circuits/rx_rfport.spice`, because the model bench does not list rx_rfport among its cells and signoff's netlist does not hold it.
+The model's gain and noise parts run once a corner, on the nominal circuit only, after the block runs of the harmonic-rejection part. They reuse its gate waveforms, switch conductance curves, TIA transimpedances and summer weights, and each adds one ngspice deck of its own (`model/gain.sp`, `model/noise.sp`) in the run folder. Both decks load the TIA and summer circuit of `model/baseband.sp` with no seed. The model bench lists rx_rfport among its cells, so signoff's netlist holds the RF port, and a netlist without it fails the part.
 
 ## 1. Conversion gain
 
@@ -20,7 +20,7 @@ The factors come from the runs listed below.
 | T_port, Z_th | Thevenin view of the 50 ohm source, the 100 pF DC block and the port at LO + 4 MHz | gain.sp, port Z-parameters |
 | Z_BB | Differential impedance of a branch pair at 4 MHz and at 2 LO + 4 MHz, averaged over the pairs | gain.sp, AC runs of the baseband circuit |
 
-Z_in is the impedance in series with the source while a path conducts. The source sees an open between pulses, so Z_in is not the port's input impedance and the model gives no S11. The equations keep the fundamental only, and so leave out the RF node's capacitance, which carries source current across the gap into the next path, and the baseband ripple at the LO harmonics.
+Z_in is the impedance in series with the source while a path conducts. The source sees an open between pulses, so Z_in is not the port's input impedance and the model prints no S11 figure. The datasheet's S11 curve (`gain.curve`, drawn by `doc/plots.py`) still puts Z_in behind the port as a first-order estimate of its shape around the LO; at tt it reads -22.5 dB at LO + 4 MHz against -25.0 dB from tones. The equations keep the fundamental only, and so leave out the RF node's capacitance, which carries source current across the gap into the next path, and the baseband ripple at the LO harmonics.
 
 The following table gives the factors at the three corners run.
 

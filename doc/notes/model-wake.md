@@ -7,7 +7,7 @@ The model's wake part (`model/wake.py`) times each step of the wake-up sequence 
 - a transient of the bias cell, the four TIAs and the two summers with their output loads, the switch bank held off so that each TIA input carries its C0, from power-down through bias_en (800 ns) and then cmfb_en (600 ns), each step about twice its count so that a late step can still be timed;
 - AC runs at 1 MHz of the RF port and the switch bank: the resistance from the pad to the baseband nodes with every gate at VDD, then C0 at each baseband node and the capacitance at the pad with every gate at VSS.
 
-It also takes each TIA's transimpedance and each summer's response at 4 MHz from the harmonic-rejection runs of the same corner. The model bench does not list rx_rfport, so the port's schematic is included from `circuits/` unless the netlist holds it.
+It also takes each TIA's transimpedance and each summer's response at 4 MHz from the harmonic-rejection runs of the same corner. The model bench lists rx_rfport, so the port comes from signoff's netlist.
 
 The steps are timed as follows. A trace is settled when it stays within 10 mV of its final value, the tolerance of the idle row.
 
