@@ -81,14 +81,23 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side; each log is printed when all are done.
+# rx.toml reads the flow's reports and leakage, so it starts once the flow is
+# through, while the other configurations already run.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OTHERS  := $(filter-out signoff/rx.toml,$(CONFIGS))
 
-signoff: rtl extract flow
+signoff: rtl extract
 	@mkdir -p $(BUILD)/logs; status=0; pids=""; \
-	for config in $(CONFIGS); do \
+	for config in $(OTHERS); do \
 	  signoff run $$config >$(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	if $(MAKE) --no-print-directory flow >$(BUILD)/logs/flow.log 2>&1; then \
+	  signoff run signoff/rx.toml >$(BUILD)/logs/rx.log 2>&1 & pids="$$pids $$!"; \
+	else \
+	  status=1; echo "make flow failed" >$(BUILD)/logs/rx.log; \
+	fi; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
+	echo "== make flow"; tail -5 $(BUILD)/logs/flow.log; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; cat $(BUILD)/logs/$$(basename $$config .toml).log; \
 	done; \

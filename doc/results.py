@@ -80,10 +80,32 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def source_text(row, netlists):
-    if row["figure"].startswith("model."):
-        return "model"
-    return ", ".join(sorted(netlists)) or "not measured"
+# What each bench simulates. The extracted core is the switch bank and the
+# TIAs from their folded extraction; every other block is its schematic.
+SOURCES = {
+    "tones":      "extracted core",
+    "iip3":       "extracted core",
+    "wake":       "extracted core",
+    "idle":       "extracted core",
+    "powerdown":  "extracted core",
+    "tia_loop":   "extracted TIA",
+    "sum_loop":   "schematic",
+    "bias_start": "schematic",
+    "phasegen":   "extracted switches",
+    "model":      "model",
+    "seq_bench":  "RTL, Icarus",
+    "seq_reset":  "RTL, Icarus",
+    "seq_flow":   "routed netlist, OpenSTA",
+    "switch_ron": "extracted",
+    "tia_zt":     "extracted",
+}
+
+
+def source_text(row):
+    bench = row["figure"].split(".")[0]
+    if bench not in SOURCES:
+        raise ResultError(f"row {row['name']}: no source for bench {bench}")
+    return SOURCES[bench]
 
 
 def table(name):
@@ -92,7 +114,7 @@ def table(name):
     lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | Source |",
              "|---|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows:
-        cells, netlists = [], set()
+        cells = []
         for corner in corners:
             found = values.get((row["name"], corner))
             if row.get("corners") is not None and corner not in row["corners"]:
@@ -100,11 +122,10 @@ def table(name):
             elif found is None:
                 cells.append("not run")
             else:
-                value, netlist = worst(row, found)
+                value, _ = worst(row, found)
                 cells.append(f"{value:.4g}")
-                netlists.add(netlist)
         lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | "
-                     + " | ".join(cells) + f" | {source_text(row, netlists)} |")
+                     + " | ".join(cells) + f" | {source_text(row)} |")
     return "\n".join(lines)
 
 

@@ -53,3 +53,11 @@ def test_missing_or_garbled_values_fail(tmp_path, monkeypatch, text):
     monkeypatch.setattr(results, "ROOT", tmp_path)
     with pytest.raises(results.ResultError):
         results.load_values("rx")
+
+
+def test_every_row_has_a_source():
+    for name in ("rx", "core", "cross"):
+        rows, _ = results.load_config(name)
+        assert all(results.source_text(row) for row in rows)
+    with pytest.raises(results.ResultError):
+        results.source_text({"name": "x", "figure": "nobench.figure"})

@@ -20,31 +20,36 @@ The receiver wakes fast. A SystemVerilog sequencer on a 20 MHz clock releases th
 
 ## 1. Results
 
-The figures below come from `signoff run` on every configuration, as run by `.ci/run` on a clean clone of commit 1c2a475 (CI wall time and CPU in `doc/notes/bench-runtime.md`). The switch bank and the four TIAs are simulated from their extracted layouts (Magic's capacitances, fingers folded), the other blocks from their schematics with junction areas and estimated wire loads. Harmonic rejection comes from the model, from block runs with 30 fixed-seed mismatch samples. The name before the dot is the bench that made the figure.
+The figures below come from `signoff run` on every configuration, as run by `.ci/run` on a clean clone of commit 0945112 (CI time in `doc/notes/bench-runtime.md`). The switch bank and the four TIAs are simulated from their extracted layouts (Magic's capacitances, fingers folded), the other blocks from their schematics with junction areas and estimated wire loads. Model figures come from block runs at the same corner, harmonic rejection with 30 fixed-seed mismatch samples. The name before the dot is the bench that made the figure. The datasheet, `doc/datasheet.md`, gives every row at every corner and the main curves.
 
 | Figure | Source | tt | Worst corner | Limit |
 |---|---|---|---|---|
 | tones.cg_db, conversion gain to I against Vs / 2, tone at LO + 4 MHz | extracted core | 23.87 dB | 23.25 dB (ff_hot) | 20 dB min |
-| tones.cg_q_db, the same to Q | extracted core | 23.85 dB | 23.25 dB (ff_hot) |  |
 | tones.s11_db | extracted core | -25.0 dB | -13.5 dB (ss_hot) | -10 dB max |
 | tones.iq_phase_deg, Q against I (Q leading) | extracted core | 90.07 deg | 90.22 deg (ss_hot) | 85 to 95 deg |
 | tones.iq_gain_db, Q against I | extracted core | -0.02 dB | -0.02 dB (tt) | -0.5 to 0.5 dB |
 | tones.power_mw, active power | extracted core | 26.01 mW |  | 27 mW max |
-| wake.cg_db, gain over the 250 ns after READY, from power-down | extracted core | 23.84 dB |  | 20 dB min |
+| wake.cg_db, gain over the 250 ns after READY, from power-down | extracted core | 23.83 dB |  | 20 dB min |
 | wake.ready_us, READY after the start of the run (WAKE at 60 ns) | extracted core | 1.20 us |  |  |
-| iip3.iip3_dbm, out-of-band, tones at LO + 20 and LO + 39 MHz | extracted core | 8.44 dBm | 2.81 dBm (ss_cold) | 0 dBm min (stretch) |
+| iip3.iip3_dbm, out-of-band, tones at LO + 20 and LO + 39 MHz | extracted core | 8.15 dBm | 2.69 dBm (ss_cold) | 0 dBm min (stretch) |
 | idle.settle_us, bias and every common mode within 10 mV of vcm, LO stopped | extracted core | 0.470 us | 0.533 us (ff_hot) | 1 us max |
-| powerdown.idd_ua, clock held either way, 20 us | extracted core | 0.0022 uA | 1.02 uA (ff_hot) | 5 uA max |
+| powerdown.idd_ua, clock held either way, 20 us, sequencer leakage added | extracted core | 0.59 uA | 1.61 uA (ff_hot) | 5 uA max |
 | bias_start.start_us, after a 10 us supply ramp | schematic | 0 us | 0 us | 1 us max |
 | tia_loop.pm_deg and cm_pm_deg | extracted TIA | 77.2 and 64.8 deg | 76.2 and 62.0 deg (ff_cold) | 45 deg min |
 | sum_loop.pm_deg and cm_pm_deg | schematic | 84.4 and 65.3 deg | 82.7 and 62.3 deg (ff_hot, ff_cold) | 45 deg min |
-| model.hr3_db, mean less 3 sigma of 30 samples | model | 36.6 dB | 35.4 dB (ss_cold) | 30 dB min |
+| model.hr3_db, mean less 3 sigma of 30 samples | model | 36.7 dB | 35.4 dB (ss_cold) | 30 dB min |
 | model.hr5_db, mean less 3 sigma of 30 samples | model | 41.5 dB | 34.7 dB (ss_cold) | 30 dB min |
 | model.hr3_db and hr5_db, no mismatch | model | 49.6 and 53.3 dB |  | 40 dB min (own row) |
+| model.cg_db, conversion gain | model | 23.83 dB, 0.05 dB below tones | 23.23 dB (ss_hot) | 20 dB min at tt, within 1 dB of tones |
+| model.wake_us, WAKE to gain within 1 dB of settled | model | 0.88 us | 0.89 us (ss_hot) | 2 us max |
+| model.ready_error_db, gain below settled when READY rises | model | 0 dB | 0 dB | 1 dB max (own row) |
+| model.nf_db, DSB noise figure, estimate from `.noise` runs | model | 13.5 dB | 15.6 dB (ss_hot) | 10 dB max (stretch, missed) |
 | phasegen.gap_min_ps to gap_max_ps, 16 arrivals of lo_run | extracted switches | 21.3 to 28.8 ps | 15.7 (ff_cold) to 39.4 ps (ss_cold) | 15 to 40 ps |
 | phasegen.edge_max_ps, slowest switch-gate edge | extracted switches | 35.8 ps | 46.8 ps (ss_hot) | 40 ps max |
 | switch_ron.ron_max_ohm | extracted switches | 21.1 ohm | 33.8 ohm (ss_hot) | 40 ohm max |
 | tia_zt.zt_kohm, at 4 MHz | extracted TIA | 1.73 kohm | 1.47 (ff_cold) to 1.98 kohm (ss_hot) | 1.39 to 2.20 kohm |
+| seq_bench.failures and seq_reset.unknown_outputs | RTL, Icarus | 0 and 0 |  | 0 max |
+| seq_flow.route_violations, setup_slack_ns and hold_slack_ns | routed netlist, OpenSTA | 0, 4.35 ns and 0.20 ns |  | 0 max, 0 ns min |
 
 The receiver holds 371 MOSFETs: the phase generator 194, four TIAs of 24, two summers of 24, the bias cell 25 and the switches 8. The second synchroniser flop and the load dummies account for the phase generator's growth since the first landing. Rows that are not met, and the parts not built yet, are listed in `signoff/pending` with their reasons and best figures.
 
@@ -74,7 +79,7 @@ The sequencer steps through the states below on CLK20. WAKE is synchronised by t
 | LO running, baseband settling | 6 | 1 | 1 | 0 | 1 | 0 |
 | Receive | | 1 | 1 | 0 | 1 | 1 |
 
-CLKP and CLKN need to run only from the end of the precharge step, because two flip-flops on CLKP synchronise lo_run before both counters start, two to three clock periods after it rises. The wake bench holds the clock until 10 ns before lo_run. The clock may be held again once WAKE is low.
+CLKP and CLKN need to run only from the end of the precharge step, because two flip-flops on CLKP synchronise lo_run before both counters start, two to three clock periods after it rises. The wake bench holds the clock until 10 ns before lo_run. The clock may be held again once WAKE is low. The wake bench runs the sequencer alone in d_cosim first and replays its edges into the receiver, because any event-driven instance in the receiver's circuit makes ngspice cut its truncation tolerance (trtol) from 7 to 1, which more than doubled the time points once the clock ran. The sequencer takes no input from the receiver, so the receiver sees the same waveforms.
 
 ## 4. Drawn core
 
@@ -91,7 +96,9 @@ Magic writes every finger as a device, so `layout/fold.py` folds the extracted n
 
 ## 5. Model
 
-The model in `model/` takes its parameters from block runs at each corner and mismatch sample, one ngspice process a run: the phase generator driving the switch bank, the switch bank's on-conductance against gate voltage, and the TIAs and summers at 4 MHz. Each path's effective LO is its gate waveform through its own switch's conductance, and the TIA transimpedances and summer weights combine the paths into the I and Q effective LOs, whose third and fifth harmonics give the rejection (Ershadi, dissertation, section 2.4.2). It prints the worse of I and Q. Gain, noise and wake-up are not in the model yet.
+The model in `model/` takes its parameters from block runs at each corner and mismatch sample, one ngspice process a run: the phase generator driving the switch bank, the switch bank's on-conductance against gate voltage, and the TIAs and summers at 4 MHz. Each path's effective LO is its gate waveform through its own switch's conductance, and the TIA transimpedances and summer weights combine the paths into the I and Q effective LOs, whose third and fifth harmonics give the rejection (Ershadi, dissertation, section 2.4.2). It prints the worse of I and Q.
+
+On the nominal circuit of each corner, three more parts run their own decks. The gain part follows sections 2.6.1.1 and 2.6.1.2 of the dissertation: the eight-path factor a1, the non-overlap gap as an equivalent pulse width, the TIA transimpedance and summer gain, and the port's Thevenin view. The noise part folds `.noise` runs of the port, a switch, the TIAs and the summers as an eight-path mixer folds them (sections 2.6.2 to 2.6.3); ngspice has no periodic noise analysis, so its figure is an estimate from `.noise`. The wake part times each step of the wake-up sequence from a transient of the bias cell and amplifiers and from the precharge and baseband time constants, against the counts it reads from the sequencer's RTL. Their derivations and figures are in `doc/notes/model-gain-noise.md` and `doc/notes/model-wake.md`.
 
 ## 6. Sign-off
 
@@ -99,17 +106,21 @@ The project needs the `signoff` command of this machine. Three configurations ar
 
 | Configuration | Kind | Contents |
 |---|---|---|
-| `signoff/rx.toml` | models | Whole receiver, blocks and model at the five locked corners, against the locked limits in `signoff/rx.limits.toml` |
+| `signoff/rx.toml` | models | Whole receiver, blocks and model at the five locked corners, and the sequencer's testbench, reset test and flow, against the locked limits in `signoff/rx.limits.toml` |
 | `signoff/core.toml` | analog | DRC, LVS and extraction of the switch bank and TIA, one row on each |
 | `signoff/cross.toml` | models | Phase generator at the kit's skewed corners at 1.62 V |
+
+The sequencer has its own benches. `verification/seq_bench.sv` checks the RTL against a reference model of the sequence through wake-up, WAKE and RST_N falling at every step, and WAKE low with CLK20 stopped. `verification/seq_reset.sv` counts unknown outputs after reset. `make flow` takes the RTL through the stock OpenROAD flow for sky130hd (`flow/`), with setup slack at the slow corner and hold slack at the fast corner, each with a 5 % derate, and writes the synthesised sequencer's leakage at the ff corner for the power-down bench.
 
 The main bench at the typical corner:
 
     make tones
 
-The tests (unit tests of the measurements, the model and the folding script, then `signoff run` on every configuration in `signoff/`):
+The tests (unit tests of the measurements, the model, the folding script and the flow reports, then `signoff run` on every configuration in `signoff/`):
 
     make test
+
+After a sign-off run, `make plots RUN="..."` draws the datasheet's curves into `doc/figures/`, and `make results` writes its tables to `build/results.md`.
 
 ## 7. Layout of the repository
 
@@ -119,9 +130,11 @@ The files are arranged as listed below.
 |---|---|
 | `circuits/` | One hand-written SPICE subcircuit a block, and `rx_top.spice`, which wires them |
 | `layout/` | Magic scripts of the drawn cells, the finger-folding script and the layout plot |
-| `model/` | The harmonic-rejection model and the decks of its block runs |
+| `model/` | The model (harmonic rejection, gain, noise, wake-up) and the decks of its block runs |
 | `rtl/` | The sequencer in SystemVerilog, and its vector wrapper for d_cosim |
+| `verification/` | The sequencer's self-checking testbench and reset test |
+| `flow/` | The sequencer's OpenROAD flow script, settings, constraints and report reader |
 | `benches/` | Plain ngspice benches, and `post.py` and `phasegen.py`, which measure their waveforms |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `tests/` | Unit tests, test inputs and planted faults |
-| `doc/` | The design review, the notes of design failures and the layout plots |
+| `doc/` | The datasheet, its plot and table scripts, the design review, the notes of design failures and the figures |

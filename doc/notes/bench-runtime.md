@@ -41,3 +41,52 @@ Two `.ci/run` runs were made on clean clones, the first on commit 24ebc4e (tones
 | Wall time | 36.4 minutes | 58.8 minutes |
 
 Against the budget of the plan, scaled by 10.4 over 13 minutes, the first run used 217 CPU-minutes of 176 and 36 minutes of wall time against 24, and the wake run alone took 35 minutes against 20 a run. Scaled by 21.9 over 13 minutes for the second run, the budget is 370 CPU-minutes, 51 minutes of wall time and 42 minutes a run, against 308 CPU-minutes, 59 minutes and a wake run of 57 minutes. The budget is not met in either reading. The wake run sets the wall time, because the co-simulated sequencer doubles its time points once the LO runs, and the three iip3 runs cost as much as the five tones runs. On a 2-core machine the first run's 217 CPU-minutes would take about 110 minutes, close to CI's limit of 120.
+
+## 4. Wake without event-driven instances, iip3 over 0.7 us
+
+A deck with the phase generator and switch bank alone took 6 924 time points over 100 ns of running clock. The same deck with the co-simulated sequencer added, its outputs driving nothing, took 16 268, and so did the deck with only an input bridge on constant sources (16 212) or only a digital source into an output bridge (16 225). The median time step fell from 14.7 ps to 5.2 ps. ngspice's log gives the cause: with any XSPICE 'A' device in the circuit it reduces trtol from 7 to 1, and neither `.option trtol=7` nor `option trtol=7` before the run restores it (16 212 and 16 268 points). With trtol at 7 and the integration order forced to 1 (`.option maxord=1`), the plain deck took 34 999 points.
+
+The wake bench therefore runs the sequencer alone first, in a second circuit that the control section enters with `circbyline`, measures its five output edges, and replays them into the receiver as 150 ps ramps through the same 1 kohm (`alterparam`, then `reset`). The sequencer takes no input from the receiver, so the waveforms are the same. The table below compares the two forms at tt.
+
+| Wake bench | READY | cg after READY | CPU-minutes |
+|---|---|---|---|
+| Sequencer in the receiver's circuit (CI run of 1c2a475) | 1.20 us | 23.84 dB | 35 to 57 (wall of the run folder) |
+| Sequencer replayed (`signoff sim signoff/rx.toml wake --corner tt`) | 1.2017 us | 23.830 dB | 10.0 |
+
+The iip3 bench was cut from 0.9 to 0.7 us, with the fit over 0.15 to 0.7 us, 0.55 of a period of the 1 MHz product. Refitting the 0.9 us waveforms of `signoff sim` at tt and ss_cold over shorter windows gave the figures below, all within the 0.5 dB allowed for IIP3 (the deck took 22.5 and 22.8 CPU-minutes at 0.9 us).
+
+| Window | tt | ss_cold |
+|---|---|---|
+| 0.3 to 0.9 us (before) | 8.437 dBm | 2.809 dBm |
+| 0.15 to 0.7 us (kept) | 8.147 dBm | 2.692 dBm |
+| 0.2 to 0.7 us | 8.015 dBm | 2.665 dBm |
+| 0.25 to 0.75 us | 7.788 dBm | 2.607 dBm |
+
+Three other levers were tried and not kept. Gear integration on the phasegen bench at tt took 276 CPU-seconds against 272. KLU in place of Sparse 1.3 on the phase-generator deck above took 52.8 against 53.2 CPU-seconds. A 10 ps step limit on the phasegen bench in place of 5 ps cut its time by 40 % (162 against 272 CPU-seconds at tt), but read the slowest edge 1.4 ps slower at tt (37.8 against 36.4 ps) and 1.6 ps slower at ss_hot (48.4 against 46.8 ps), on a row that is already missed at ss_hot.
+
+The first landing's tones run at tt, on a worktree of its commit, took 965 CPU-seconds (16.1 minutes) at the start of this work, with other simulations sharing the machine, against 13 on the machine that set the budget. The budget below is scaled by 16.1 / 13 = 1.24: 272 CPU-minutes, 31 minutes a run and 37 minutes of wall time on 8 cores.
+
+## 5. CI run of commit 0945112
+
+`.ci/run` on a clean clone of commit 0945112 passed, with these verdict lines: SIGNOFF PASS core: 6 passed; SIGNOFF OPEN cross (not signed off): 1 passed; open: spec; SIGNOFF OPEN rx (not signed off): 3 passed; open: spec (faults 3 of 3 caught in rx, 1 of 1 in core). The first landing's tones run at tt took 813 CPU-seconds (13.6 minutes) alone on the idle machine just after it, so the plan's budget scales by 1.04, to 229 CPU-minutes, 26 minutes a run and 31.3 minutes of wall time.
+
+| Whole CI | Figure | Budget, scaled |
+|---|---|---|
+| CPU time (`time` of `.ci/run`, user and system) | 202 CPU-minutes | 229 |
+| Wall time | 35.7 minutes | 31.3 |
+| Longest run (iip3 at ss_cold, wall time of its folder) | 22.1 minutes | 26 |
+
+The minutes below are wall times of the run folders, taken from their files, with up to 8 runs of rx and those of the other configurations sharing the 8 cores.
+
+| Bench | Runs | Minutes | Longest run |
+|---|---|---|---|
+| iip3 | 3 | 63.3 | 22.1 |
+| tones | 5 | 56.9 | 12.4 |
+| model | 155 | 31.9 | 0.3 |
+| phasegen in cross.toml | 4 | 28.0 | 7.5 |
+| phasegen | 5 | 22.8 | 4.7 |
+| wake | 1 | 13.5 | 13.5 |
+| idle | 5 | 6.3 | 1.3 |
+| the rest | 37 | 2.7 | 0.5 |
+
+The CPU time and the longest run are within the budget, and the wall time is 4.4 minutes over it. The flow took 3 minutes before any configuration started, and signoff starts a configuration's benches in the order of the rows that first name them, so the locked row order puts tones (five runs), wake and idle ahead of iip3. The third iip3 run, at ss_cold, found no free worker until the first tones run ended, 10.8 minutes in, and then ran 20 minutes, which sets the wall time. The other workers of rx were idle for the last 7 minutes. The Makefile now starts core.toml and cross.toml while the flow runs and rx.toml once it is through, so that the crossed phase-generator runs overlap less of the first wave of rx.

@@ -1,0 +1,198 @@
+# rx: 315 MHz eight-path mixer-first receive front end
+
+## 1. Description
+
+rx is a duty-cycled receive front end for a 315 MHz sensor-node radio, a SKY130 hard macro built from 1.8 V devices. The RF port feeds eight NMOS switches with no LNA ahead of them. Each switch conducts for one eighth of the LO period and charges its own baseband capacitor C0, and the series resistance of the port and the switch with the TIA input sets the 50 ohm match. Four fully differential two-stage TIAs take branches k and k + 4, and two resistive summing amplifiers weight the TIA outputs by 1 and sqrt(2)/2 (I = V0 + w V1 - w V3, Q = w V1 + V2 + w V3). The effective LO of each output is then a sampled sine, whose third and fifth harmonics cancel, so blockers at 3 and 5 times the LO do not fold into the channel (Ershadi, dissertation, section 2.4.2).
+
+The phase generator divides a differential 1.26 GHz clock by four into eight non-overlapping 12.5 % pulses with two Johnson counters, counter A on CLKP and counter B, which repeats A's state half a clock later, on CLKN. A bias cell with power-down and a fast-charge path serves every amplifier and sets VCM = VDD / 4. A SystemVerilog sequencer on a 20 MHz clock wakes the receiver in under 2 us: it releases the bias, then the common-mode feedback with all eight switches on to precharge the baseband capacitors and the external DC block, then starts both counters in step, and asserts READY.
+
+```
+              VDD            CLKP/CLKN 1.26 GHz           CLK20  WAKE  RST_N
+               |                    |                        |      |     |
+          +----------+   lo[7:0]  +-------------+  lo_run  +---------------+
+          | rx_bias  |            | rx_phasegen |<---------| rx_sequencer  |--> READY
+          +----------+  ibias,vcm +-------------+ precharge| SystemVerilog |
+            |  ^  bias_en, cmfb_en       | 8 pulses, 12.5 %  +---------------+
+            |  +-------------------------|---------------------------+
+ RFIN  +-----------+   +---------------------+   +--------+   +-----------+
+ ---||-| rx_rfport |---| rx_switches 8 x NMOS|---| rx_tia |---| rx_summer |--> IOUTP/N
+ 50 ohm| pad, ESD, |   | and 8 x C0          |   |  x 4   |   |   x 2     |--> QOUTP/N
+ 100 pF| R series  |   +---------------------+   +--------+   +-----------+
+```
+
+## 2. Ports
+
+The macro has the ports below. Every signal port works between VSS and VDD.
+
+| Port | Direction | Range | Description |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | Core supply, 1.8 V devices only |
+| RFIN | in | AC-coupled, two tones of -20 dBm in the IIP3 bench | RF input from a 50 ohm source through an external 100 pF DC block; held at VCM while awake |
+| CLKP, CLKN | in | 0 to VDD, 50 ps edges | Differential clock at 4 x LO (1.26 GHz) |
+| CLK20 | in | 0 to VDD | 20 MHz sequencer clock |
+| RST_N | in | 0 to VDD | Asynchronous reset of the sequencer, active low |
+| WAKE | in | 0 to VDD | High to receive; low clears the sequencer at once and powers the receiver down |
+| READY | out | 0 to VDD | High 6 CLK20 cycles after the LO starts |
+| IOUTP, IOUTN, QOUTP, QOUTN | out | VCM = VDD / 4 common mode | Differential baseband I and Q; load 1 pF and 10 kohm on each pin |
+
+## 3. Operating conditions
+
+The receiver is specified over the conditions below. The five corners of section 4 combine their ends.
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Process (SKY130 1.8 V devices, res_high_po, MIM) | ss, high R and C | tt | ff, low R and C | |
+| CLKP, CLKN frequency | | 1260 | | MHz |
+| LO frequency (CLKP / 4) | | 315 | | MHz |
+| CLK20 frequency | | 20 | | MHz |
+| RF source | | 50 ohm, 100 pF DC block | | |
+
+CLKP and CLKN must run from the end of the precharge step, because two flip-flops on CLKP synchronise lo_run before both counters start. Before that, and again once WAKE is low, they may be held in either state. The wake bench holds them until 10 ns before lo_run, and the power-down figure holds them both ways. CLK20 must run while WAKE is high, and it may stop together with WAKE, because WAKE low clears the sequencer with no clock edge.
+
+## 4. Characteristics
+
+Every figure below comes from `signoff run` on each configuration, as `.ci/run` ran it on a clean clone of commit 0945112. The source column says what was simulated. The extracted core is the switch bank and the four TIAs from their extracted layouts (Magic's capacitances, fingers folded back to the schematic's devices), with every other block from its schematic with junction areas and estimated wire loads. Model figures come from the Python model in `model/`, whose parameters are block runs at the same corner. The limits are the specification's, and rows named in section 8 are not met.
+
+The main figures at the typical corner and the worst corner are summarised below.
+
+| Parameter | Condition | tt | Worst | Limit | Source |
+|---|---|---|---|---|---|
+| Conversion gain, Vs / 2 to differential I | tone at LO + 4 MHz | 23.87 dB | 23.25 dB (ff_hot) | 20 dB min | extracted core |
+| S11 | tone at LO + 4 MHz | -25.0 dB | -13.5 dB (ss_hot) | -10 dB max | extracted core |
+| Q against I | LO + 4 MHz | 90.07 deg, -0.02 dB | 90.22 deg (ss_hot) | 85 to 95 deg, +/-0.5 dB | extracted core |
+| Active power | receiving | 26.01 mW | | 27 mW max | extracted core |
+| Power-down current | clock held either way, sequencer leakage added | 0.59 uA | 1.61 uA (ff_hot) | 5 uA max | extracted core |
+| Bias and common-mode settling | LO stopped, from enable | 0.47 us | 0.53 us (ff_hot) | 1 us max | extracted core |
+| HR3, mean less 3 sigma of 30 samples | untrimmed | 36.7 dB | 35.4 dB (ss_cold) | 30 dB min | model |
+| HR5, mean less 3 sigma of 30 samples | untrimmed | 41.5 dB | 34.7 dB (ss_cold) | 30 dB min | model |
+| Wake-up to gain within 1 dB of settled | from WAKE | 0.88 us | 0.89 us (ss_hot) | 2 us max | model |
+| Gain, model against tones | tt | 23.83 dB, 0.05 dB below tones | | 1 dB max | model |
+| Out-of-band IIP3 | tones at LO + 20 and LO + 39 MHz | 8.1 dBm | 2.7 dBm (ss_cold) | 0 dBm min (stretch) | extracted core |
+| DSB noise figure | estimate from `.noise` runs | 13.5 dB | 15.6 dB (ss_hot) | 10 dB max (stretch) | model |
+
+The whole receiver, the blocks and the model are judged at the five locked corners in the table below (`doc/results.py`, written from the run's `values.csv`). A sampled row gives mean less 3 sigma, and a blank cell is a corner where the row is not held.
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|---|---|
+| hr3_nominal | min 40 | dB | 49.59 |  |  |  |  | model |
+| hr5_nominal | min 40 | dB | 53.3 |  |  |  |  | model |
+| ready_gain | max 1 | dB | 0 | 0 | 0 | 0 | 0 | model |
+| iq_phase | 85 to 95 | deg | 90.07 | 90.22 | 90.14 | 90.02 | 89.94 | extracted core |
+| iq_gain | -0.5 to 0.5 | dB | -0.02206 | 0.01386 | 0.001495 | -0.002102 | 0.01584 | extracted core |
+| tia_tail | min 50 | mV | 390.1 | 271 | 210.9 | 544.6 | 514.7 | extracted TIA |
+| sum_tail | min 50 | mV | 396.5 | 276.1 | 214.2 | 555.2 | 522.4 | schematic |
+| pg_order | max 0 |  | 0 | 0 | 0 | 0 | 0 | extracted switches |
+| pg_overlap | max 0 |  | 0 | 0 | 0 | 0 | 0 | extracted switches |
+| pg_gap | min 15 | ps | 21.3 | 25.46 | 29.82 | 16.73 | 15.67 | extracted switches |
+| pg_gap_max | max 40 | ps | 28.79 | 34.3 | 39.43 | 23.08 | 21.67 | extracted switches |
+| pg_edge | max 40 | ps | 35.8 | 46.75 | 40.83 | 33.39 | 26.49 | extracted switches |
+| cg | min 20 | dB | 23.87 | 23.32 | 23.85 | 23.25 | 23.61 | extracted core |
+| cg_tt | min 20 | dB | 23.87 |  |  |  |  | extracted core |
+| function_tt | min 20 | dB | 23.83 |  |  |  |  | extracted core |
+| s11 | max -10 | dB | -25.04 | -13.5 | -18.63 | -25.32 | -18.04 | extracted core |
+| idle_settle | max 1 | us | 0.47 | 0.488 | 0.43 | 0.533 | 0.433 | extracted core |
+| pd_current | max 5 | uA | 0.5915 | 0.6008 | 0.5897 | 1.614 | 0.5911 | extracted core |
+| active_power | max 27 | mW | 26.01 |  |  |  |  | extracted core |
+| iip3 | min 0 (stretch) | dBm | 8.147 | 9.689 | 2.692 |  |  | extracted core |
+| tia_pm | min 45 | deg | 77.22 | 77.94 | 77.19 | 76.46 | 76.17 | extracted TIA |
+| tia_cm_pm | min 45 | deg | 64.84 | 66.69 | 64.06 | 64.55 | 62.05 | extracted TIA |
+| sum_pm | min 45 | deg | 84.4 | 85.7 | 85.26 | 82.69 | 82.91 | schematic |
+| sum_cm_pm | min 45 | deg | 65.25 | 67.23 | 65.59 | 63.73 | 62.33 | schematic |
+| bias_start | max 1 | us | 0 | 0 | 0 | 0 | 0 | schematic |
+| hr3 | min 30, 3sigma of 30 | dB | 36.65 | 37.09 | 35.36 | 40.62 | 40.57 | model |
+| hr5 | min 30, 3sigma of 30 | dB | 41.54 | 35.2 | 34.67 | 44.45 | 44.58 | model |
+| wake | max 2 | us | 0.8803 | 0.8894 | 0.8875 | 0.8742 | 0.8729 | model |
+| model_cg_tt | min 20 | dB | 23.83 |  |  |  |  | model |
+| nf | max 10 (stretch) | dB | 13.54 | 15.59 | 12.59 | 14.28 | 11.36 | model |
+| seq_bench | max 0 |  | 0 |  |  |  |  | RTL, Icarus |
+| seq_reset | max 0 |  | 0 |  |  |  |  | RTL, Icarus |
+| seq_route | max 0 |  | 0 |  |  |  |  | routed netlist, OpenSTA |
+| seq_setup | min 0 | ns | 4.352 |  |  |  |  | routed netlist, OpenSTA |
+| seq_hold | min 0 | ns | 0.2039 |  |  |  |  | routed netlist, OpenSTA |
+
+The drawn cells are judged alone at the same corners, from their extracted layouts.
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|---|---|
+| switch_ron | max 40 | ohm | 21.07 | 33.84 | 22.18 | 20.08 | 13.24 | extracted |
+| tia_zt | 1.39 to 2.2 | kohm | 1.734 | 1.984 | 1.885 | 1.547 | 1.466 | extracted |
+
+The phase generator is also run at the kit's skewed corners at 1.62 V, with high resistors and capacitors, at both ends of temperature.
+
+| Row | Limit | Unit | fs_cold_low | fs_hot_low | sf_cold_low | sf_hot_low | Source |
+|---|---|---|---|---|---|---|---|
+| pg_order | max 0 |  | 0 | 0 | 0 | 0 | extracted switches |
+| pg_overlap | max 0 |  | 0 | 0 | 0 | 0 | extracted switches |
+| pg_gap | min 15 | ps | 27.84 | 24.25 | 38.54 | 29.66 | extracted switches |
+| pg_gap_max | max 40 | ps | 36.19 | 31.93 | 49 | 38.94 | extracted switches |
+| pg_edge | max 40 | ps | 34.54 | 42.88 | 40.51 | 45.14 | extracted switches |
+
+The phase-generator rows judge the switch-gate waveforms over 16 arrivals of lo_run across a clock period: pulse order and overlap (counts), the non-overlap gap at VDD / 2 (15 to 40 ps) and the slowest gate edge. The sequencer's rows are counts of failed checks and unknown outputs, routing violations, and the worst setup slack at the slow corner and hold slack at the fast corner of the stock OpenROAD flow, each with a 5 % derate.
+
+## 5. Wake-up sequence
+
+The sequencer steps through the states below on CLK20, after a two-flip-flop synchroniser on WAKE.
+
+| Step | Cycles | bias_en | cmfb_en | precharge | lo_run | READY |
+|---|---|---|---|---|---|---|
+| Power-down | | 0 | 0 | 0 | 0 | 0 |
+| Bias with fast charge, amplifier outputs clamped to VSS | 8 | 1 | 0 | 0 | 0 | 0 |
+| CMFB on, all eight switches on (precharge) | 6 | 1 | 1 | 1 | 0 | 0 |
+| LO running, baseband settling | 6 | 1 | 1 | 0 | 1 | 0 |
+| Receive | | 1 | 1 | 0 | 1 | 1 |
+
+The receiver reaches full gain 0.87 to 0.89 us after WAKE at every corner, in the model, and READY rises 1.15 us after WAKE (the model takes WAKE just after a CLK20 edge). Each step of the sequence is timed by the model from block runs at the corner, against its count, in the table below.
+
+| Step (count) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| Bias settled (8 cycles, 400 ns) | 133 ns | 167 ns | 174 ns | 108 ns | 102 ns |
+| CMFB settled (6 cycles, 300 ns) | 97 ns | 114 ns | 27 ns | 157 ns | 59 ns |
+| Precharge within 10 mV (same 300 ns) | 220 ns | 265 ns | 273 ns | 170 ns | 184 ns |
+| LO start and gain within 1 dB (6 cycles, 300 ns) | 30 ns | 39 ns | 38 ns | 24 ns | 23 ns |
+| Gain below settled when READY rises | 0 dB | 0 dB | 0 dB | 0 dB | 0 dB |
+
+The precharge of the 100 pF DC block is the tightest step, with 27 ns to spare at ss_cold. The whole-receiver wake bench at tt (the sequencer in Icarus through d_cosim, the extracted core) starts from power-down with the DC block discharged and WAKE at 60 ns. READY rises at 1.20 us, and the gain over the 250 ns after it is 23.83 dB, against 23.87 dB settled in tones.
+
+![Wake-up at tt](figures/wake.png)
+
+## 6. Curves
+
+The curves below are drawn by `doc/plots.py` from the same run. The conversion gain and S11 around the LO come from the model at tt, with the branch impedance and the baseband response swept from 0.2 to 50 MHz and the port and a1 held at their LO + 4 MHz values. The dots are the tones bench at the five corners. The gain falls 1 dB below its low-frequency value at about 8 MHz, set by the TIA's Rf Cf pole (14 MHz at tt) and the summer. The model's S11 puts its Z_in behind the port as a first-order estimate, which leaves out the non-overlap gap and the RF node's capacitance, and it reads -22.5 dB at LO + 4 MHz against -25.0 dB from tones.
+
+![Conversion gain and S11 around the LO](figures/gain_s11.png)
+
+The harmonic rejection of each of the 30 fixed-seed mismatch samples at each corner is shown below, the worse of I and Q. The phase generator's path-to-path edge spread sets most of the spread, most at the slow corners.
+
+![Harmonic rejection over the mismatch samples](figures/hr_spread.png)
+
+## 7. Layout
+
+The switch bank and the four TIAs form the drawn core, placed from the kit's device generators by short Magic scripts (`make layout`). The switch bank folds into two mirrored rows of four switches about a central RF star, with the gate pins along the edge where the phase generator abuts, so that no gate line is longer than 36 um, and the eight C0 arrays of 3 x 3 MIM units lie beyond the switches. The TIA is mirror-symmetric, with its input pair in the middle as A B B A units between dummies. Both cells are clean in DRC (the kit's KLayout deck and Magic) and match their schematics in LVS. The following table gives their sizes.
+
+| Cell | Size (um) |
+|---|---|
+| rx_switches | 380.0 x 225.6 |
+| rx_tia | 218 x 125 |
+
+![Switch bank](figures/rx_switches.png)
+
+![TIA](figures/rx_tia.png)
+
+The plots are drawn from the layouts by `make figures`. The phase generator, summers, bias cell and port are not drawn yet, so their figures come from schematics with junction areas and estimated wire loads.
+
+## 8. Known limits
+
+The receiver has the known limits below. Each stands in `signoff/pending` with its best figure, and the notes in `doc/notes/` record the attempts.
+
+| Limit | Figure | Note |
+|---|---|---|
+| Slowest switch-gate edge (own row, 40 ps) | 46.8 ps at ss_hot, 40.8 ps at ss_cold, 45.1 ps at sf_hot_low | Three attempts traded it against the gap or the current (`phasegen-fixes.md`, sections 9 to 11). Gain, S11 and rejection hold at these corners. |
+| Largest non-overlap gap (own row, 40 ps) | 49.0 ps at sf_cold_low | The gap is a race between each AOI gate's NMOS stack and its PMOS and follows the process skew (`phasegen-design.md`, section 7). |
+| HR3 and HR5 design target (40 dB) | 35.4 and 34.7 dB at ss_cold, mean less 3 sigma | The 30 dB limit holds at every corner. Five attempts on the phase generator reached 41 dB for its own part only with 1.5 mA more current (`hr-mismatch.md`). |
+| DSB noise figure (stretch, 10 dB) | 13.5 dB at tt, 15.6 dB at ss_hot | The TIA and summer amplifiers make over 80 % of the output noise (`model-gain-noise.md`). |
+| Crossed corners outside CI | edge 41.7 ps at ff_hot_low; idle at sf_hot_high mended, not held in CI | `crossed-corners.md` |
+| Sequencer leakage | 0.589 uA added at every corner | Taken from the kit's ff Liberty at 100 C and 1.95 V, the nearest to ff_hot (85 C, 1.98 V), and averaged over the cells' leakage states. |
+
+The phase generator, summers, bias cell and port are not drawn yet. ngspice has no periodic noise analysis, so the noise figure is an estimate from `.noise` runs of the blocks, folded by hand.
