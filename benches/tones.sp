@@ -50,6 +50,9 @@ vport   port rfin 0
 .tran 20p 0.3u 0 20p
 
 .control
+* Sparse 1.3, not the configuration's KLU: under KLU, S11 moved by 0.12 dB at
+* ss_cold and ff_cold, more than the 0.1 dB allowed a run-time lever
+option sparse
 run
 meas tran idd avg i(vdd) from=0.05u to=0.3u
 meas tran vsupply avg v(vdd) from=0.05u to=0.3u

@@ -38,6 +38,8 @@ rrfs     rfs      ref      1g noisy=0
 * Runs
 * ------------------------------------------------------------------------------
 .control
+* ngspice's noise analysis fails under KLU, which the header may select, and
+* every circuit sourced below brings the header again
 option sparse
 option numdgt=8
 
@@ -50,6 +52,7 @@ destroy all
 
 * operating point of the loaded TIAs and summers
 source @baseband@
+option sparse
 op
 print v(vcm) v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n) v(ioutp) v(ioutn) v(qoutp) v(qoutn) > model_noise_op.txt
 
