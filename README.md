@@ -20,7 +20,7 @@ The receiver wakes fast. A SystemVerilog sequencer on a 20 MHz clock releases th
 
 ## 1. Results
 
-The figures below come from `signoff run` on every configuration, as run by `.ci/run` on a clean clone of commit 0945112 (CI time in `doc/notes/bench-runtime.md`). The switch bank and the four TIAs are simulated from their extracted layouts (Magic's capacitances, fingers folded), the other blocks from their schematics with junction areas and estimated wire loads. Model figures come from block runs at the same corner, harmonic rejection with 30 fixed-seed mismatch samples. The name before the dot is the bench that made the figure. The datasheet, `doc/datasheet.md`, gives every row at every corner and the main curves.
+The figures below come from `signoff run` on every configuration, as run by `.ci/run` on a clean clone of commit 1ff4153 (CI time in `doc/notes/bench-runtime.md`). The switch bank and the four TIAs are simulated from their extracted layouts (Magic's capacitances, fingers folded), the other blocks from their schematics with junction areas and estimated wire loads. Model figures come from block runs at the same corner, harmonic rejection with 30 fixed-seed mismatch samples. The name before the dot is the bench that made the figure. The datasheet, `doc/datasheet.md`, gives every row at every corner and the main curves.
 
 | Figure | Source | tt | Worst corner | Limit |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ The figures below come from `signoff run` on every configuration, as run by `.ci
 | tones.power_mw, active power | extracted core | 26.01 mW |  | 27 mW max |
 | wake.cg_db, gain over the 250 ns after READY, from power-down | extracted core | 23.83 dB |  | 20 dB min |
 | wake.ready_us, READY after the start of the run (WAKE at 60 ns) | extracted core | 1.20 us |  |  |
-| iip3.iip3_dbm, out-of-band, tones at LO + 20 and LO + 39 MHz | extracted core | 8.15 dBm | 2.69 dBm (ss_cold) | 0 dBm min (stretch) |
+| iip3.iip3_dbm, out-of-band, tones at LO + 20 and LO + 39 MHz | extracted core | 8.59 dBm | 2.76 dBm (ss_cold) | 0 dBm min (stretch) |
 | idle.settle_us, bias and every common mode within 10 mV of vcm, LO stopped | extracted core | 0.470 us | 0.533 us (ff_hot) | 1 us max |
 | powerdown.idd_ua, clock held either way, 20 us, sequencer leakage added | extracted core | 0.59 uA | 1.61 uA (ff_hot) | 5 uA max |
 | bias_start.start_us, after a 10 us supply ramp | schematic | 0 us | 0 us | 1 us max |

@@ -53,7 +53,7 @@ CLKP and CLKN must run from the end of the precharge step, because two flip-flop
 
 ## 4. Characteristics
 
-Every figure below comes from `signoff run` on each configuration, as `.ci/run` ran it on a clean clone of commit 0945112. The source column says what was simulated. The extracted core is the switch bank and the four TIAs from their extracted layouts (Magic's capacitances, fingers folded back to the schematic's devices), with every other block from its schematic with junction areas and estimated wire loads. Model figures come from the Python model in `model/`, whose parameters are block runs at the same corner. The limits are the specification's, and rows named in section 8 are not met.
+Every figure below comes from `signoff run` on each configuration, as `.ci/run` ran it on a clean clone of commit 1ff4153. The source column says what was simulated. The extracted core is the switch bank and the four TIAs from their extracted layouts (Magic's capacitances, fingers folded back to the schematic's devices), with every other block from its schematic with junction areas and estimated wire loads. Model figures come from the Python model in `model/`, whose parameters are block runs at the same corner. The limits are the specification's, and rows named in section 8 are not met.
 
 The main figures at the typical corner and the worst corner are summarised below.
 
@@ -69,7 +69,7 @@ The main figures at the typical corner and the worst corner are summarised below
 | HR5, mean less 3 sigma of 30 samples | untrimmed | 41.5 dB | 34.7 dB (ss_cold) | 30 dB min | model |
 | Wake-up to gain within 1 dB of settled | from WAKE | 0.88 us | 0.89 us (ss_hot) | 2 us max | model |
 | Gain, model against tones | tt | 23.83 dB, 0.05 dB below tones | | 1 dB max | model |
-| Out-of-band IIP3 | tones at LO + 20 and LO + 39 MHz | 8.1 dBm | 2.7 dBm (ss_cold) | 0 dBm min (stretch) | extracted core |
+| Out-of-band IIP3 | tones at LO + 20 and LO + 39 MHz | 8.6 dBm | 2.8 dBm (ss_cold) | 0 dBm min (stretch) | extracted core |
 | DSB noise figure | estimate from `.noise` runs | 13.5 dB | 15.6 dB (ss_hot) | 10 dB max (stretch) | model |
 
 The whole receiver, the blocks and the model are judged at the five locked corners in the table below (`doc/results.py`, written from the run's `values.csv`). A sampled row gives mean less 3 sigma, and a blank cell is a corner where the row is not held.
@@ -95,7 +95,7 @@ The whole receiver, the blocks and the model are judged at the five locked corne
 | idle_settle | max 1 | us | 0.47 | 0.488 | 0.43 | 0.533 | 0.433 | extracted core |
 | pd_current | max 5 | uA | 0.5915 | 0.6008 | 0.5897 | 1.614 | 0.5911 | extracted core |
 | active_power | max 27 | mW | 26.01 |  |  |  |  | extracted core |
-| iip3 | min 0 (stretch) | dBm | 8.147 | 9.689 | 2.692 |  |  | extracted core |
+| iip3 | min 0 (stretch) | dBm | 8.586 | 9.61 | 2.761 |  |  | extracted core |
 | tia_pm | min 45 | deg | 77.22 | 77.94 | 77.19 | 76.46 | 76.17 | extracted TIA |
 | tia_cm_pm | min 45 | deg | 64.84 | 66.69 | 64.06 | 64.55 | 62.05 | extracted TIA |
 | sum_pm | min 45 | deg | 84.4 | 85.7 | 85.26 | 82.69 | 82.91 | schematic |

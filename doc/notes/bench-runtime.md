@@ -90,3 +90,32 @@ The minutes below are wall times of the run folders, taken from their files, wit
 | the rest | 37 | 2.7 | 0.5 |
 
 The CPU time and the longest run are within the budget, and the wall time is 4.4 minutes over it. The flow took 3 minutes before any configuration started, and signoff starts a configuration's benches in the order of the rows that first name them, so the locked row order puts tones (five runs), wake and idle ahead of iip3. The third iip3 run, at ss_cold, found no free worker until the first tones run ended, 10.8 minutes in, and then ran 20 minutes, which sets the wall time. The other workers of rx were idle for the last 7 minutes. The Makefile now starts core.toml and cross.toml while the flow runs and rx.toml once it is through, so that the crossed phase-generator runs overlap less of the first wave of rx.
+
+## 6. KLU and the final CI runs
+
+With core.toml and cross.toml started during the flow, `.ci/run` on a clean clone of commit b9cf83c passed in 34.1 minutes of wall time and 207 CPU-minutes, still 2.8 minutes over the scaled budget. The third iip3 run started 9 minutes after rx.toml and ran 20 minutes.
+
+ngspice 45 here uses Sparse 1.3 unless told otherwise. On the whole receiver KLU took 356 CPU-seconds for tones at tt against 474 (the deck above it, the phase generator alone, showed no difference), so rx.toml selects it for every run. The first CI run with it (commit 0f3cc84) failed: the model's noise deck exited with an error at every corner, because ngspice's noise analysis fails under KLU, and the deck's own `option sparse` at the top of its control section did not reach the TIA and summer circuit that it sources afterwards, which brings the header's KLU again. The deck now selects Sparse 1.3 again after each source. Against the run of b9cf83c on the same netlists, KLU moved iip3 by up to 0.44 dB (tt) and S11 by up to 0.12 dB (ss_cold and ff_cold), every other figure by less than 0.03 dB. S11's move is past the 0.1 dB allowed a lever, so the tones bench selects Sparse 1.3 too.
+
+`.ci/run` on a clean clone of commit 1ff4153 then passed with the same verdict lines as in section 5. Every figure matched the run of b9cf83c within 0.005, except iip3 (8.15 to 8.59 dBm at tt, 9.69 to 9.61 dBm at ss_hot, 2.69 to 2.76 dBm at ss_cold), which is within the 0.5 dB allowed for IIP3.
+
+| Whole CI, commit 1ff4153 | Figure | Budget, scaled by 1.04 | Plan, unscaled |
+|---|---|---|---|
+| CPU time (`time` of `.ci/run`, user and system) | 151.5 CPU-minutes | 229 | 220 |
+| Wall time | 23.7 minutes | 31.3 | 30 |
+| Longest run (iip3 at tt, wall time of its folder) | 12.9 minutes | 26 | 25 |
+
+The run folders' wall times, with up to 8 runs of rx sharing the 8 cores, are given below.
+
+| Bench | Runs | Minutes | Longest run |
+|---|---|---|---|
+| tones | 5 | 38.3 | 8.8 |
+| iip3 | 3 | 37.6 | 12.9 |
+| model | 155 | 26.6 | 0.3 |
+| phasegen in cross.toml | 4 | 16.1 | 4.2 |
+| phasegen | 5 | 14.1 | 2.9 |
+| wake | 1 | 8.5 | 8.5 |
+| idle | 5 | 5.3 | 1.5 |
+| the rest | 37 | 1.9 | 0.4 |
+
+On a machine with 2 cores the same CPU time would take about 76 minutes, within CI's 120.

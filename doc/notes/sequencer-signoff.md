@@ -33,7 +33,7 @@ Icarus 13 reads `$isunknown` of a variable bit of an array element as 1 whatever
 
 ## 3. Flow
 
-`make flow` runs `flow/run.sh`, which calls the stock flow with `flow/config.mk` and `flow/rx_sequencer.sdc`, its work folder in `build/flow`, and then times the routed layout again in one OpenROAD session a corner (`flow/sta.tcl`) on the flow's extracted SPEF. The `signoff` target of the Makefile depends on `flow`. The bench `seq_flow` reads the reports with `flow/reports.py` and fails on a missing, garbled or stale report.
+`make flow` runs `flow/run.sh`, which calls the stock flow with `flow/config.mk` and `flow/rx_sequencer.sdc`, its work folder in `build/flow`, and then times the routed layout again in one OpenROAD session a corner (`flow/sta.tcl`) on the flow's extracted SPEF. The `signoff` target of the Makefile runs `make flow` before `signoff run signoff/rx.toml`, while the other configurations already run. The bench `seq_flow` reads the reports with `flow/reports.py` and fails on a missing, garbled or stale report.
 
 The flow's corners are the following Liberty files of the kit.
 
