@@ -118,7 +118,8 @@ def main(argv=None):
             nominal = not args.sample
         else:
             folder, cpu = runs.run_from_environment()
-            nominal = os.environ.get("SIGNOFF_SEED", "") in ("", "0")
+            # the same test that leaves the block decks unseeded
+            nominal = not os.environ.get("SIGNOFF_SEED")
             if nominal:
                 for part in parts:
                     cpu += part.simulate(folder, os.environ["SIGNOFF_HEADER"],
