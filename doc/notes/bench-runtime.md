@@ -46,7 +46,7 @@ Against the budget of the plan, scaled by 10.4 over 13 minutes, the first run us
 
 A deck with the phase generator and switch bank alone took 6 924 time points over 100 ns of running clock. The same deck with the co-simulated sequencer added, its outputs driving nothing, took 16 268, and so did the deck with only an input bridge on constant sources (16 212) or only a digital source into an output bridge (16 225). The median time step fell from 14.7 ps to 5.2 ps. ngspice's log gives the cause: with any XSPICE 'A' device in the circuit it reduces trtol from 7 to 1, and neither `.option trtol=7` nor `option trtol=7` before the run restores it (16 212 and 16 268 points). With trtol at 7 and the integration order forced to 1 (`.option maxord=1`), the plain deck took 34 999 points.
 
-The wake bench therefore runs the sequencer alone first, in a second circuit that the control section enters with `circbyline`, measures its five output edges, and replays them into the receiver as 150 ps ramps through the same 1 kohm (`alterparam`, then `reset`). The sequencer takes no input from the receiver, so the waveforms are the same. The table below compares the two forms at tt.
+The wake bench therefore runs the sequencer alone first, in a second circuit that the control section enters with `circbyline`, measures its five output edges, and replays them into the receiver as 150 ps ramps through the same 1 kohm (`alterparam`, then `reset`). The sequencer takes no input from the receiver, so the waveforms are the same. Two first forms failed. A separate netlist loaded with `source` left d_cosim with no ports, because signoff fills in $ROOT only in the deck itself, so the path to the compiled sequencer stayed unresolved; the lines now stand in the deck. `setcirc 1` then altered the sequencer's circuit, not the receiver's, because ngspice numbers the newest circuit 1; the deck selects circuit 2. The table below compares the two forms at tt.
 
 | Wake bench | READY | cg after READY | CPU-minutes |
 |---|---|---|---|
@@ -118,4 +118,6 @@ The run folders' wall times, with up to 8 runs of rx sharing the 8 cores, are gi
 | idle | 5 | 5.3 | 1.5 |
 | the rest | 37 | 1.9 | 0.4 |
 
-On a machine with 2 cores the same CPU time would take about 76 minutes, within CI's 120.
+The minutes above are wall times of single-threaded runs sharing the cores, so each bounds its run's CPU time from above; ngspice's logs do not print CPU time. On a machine with 2 cores the same CPU time would take about 76 minutes, within CI's 120.
+
+The last run, on commit 26c9fe6 (documents, plots and the pending list changed against 1ff4153), passed with the same verdict lines in 20.4 minutes of wall time and 130.6 CPU-minutes, every figure equal to the run of 1ff4153.
