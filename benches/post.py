@@ -119,6 +119,29 @@ def dbm(amplitude):
     return 10 * math.log10(abs(amplitude) ** 2 / (2 * Z0) / 1e-3)
 
 
+def delivered_mw(time, volts, current):
+    """Mean power that a source delivers, -v i in ngspice's sign, by the trapezoid rule on its own time points."""
+    return 1e3 * mean(time, -volts * current)
+
+
+def mean(time, values):
+    return np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2 / (time[-1] - time[0])
+
+
+def switched_ff(time, current, volts, clock_hz):
+    """Capacitance that a rail-to-rail clock charges and discharges each period.
+
+    The pin takes C V in on one edge and gives it back on the other, so the
+    mean of |i| is 2 C V f. A CMOS clock driver spends C V^2 f on it from its
+    own supply, whatever its edge and source resistance."""
+    if volts <= 0 or clock_hz <= 0:
+        raise MeasureError("no supply or clock to refer the pin charge to")
+    capacitance = mean(time, np.abs(current)) / (2 * volts * clock_hz)
+    if capacitance <= 0:
+        raise MeasureError("a clock pin takes no charge")
+    return 1e15 * capacitance
+
+
 def iip3_dbm(tone_incident, im3_output, gain_linear):
     """Input intercept from one of two equal tones and the output IM3, referred through the in-band gain."""
     if im3_output == 0 or gain_linear <= 0:
@@ -131,8 +154,8 @@ def iip3_dbm(tone_incident, im3_output, gain_linear):
 # Benches
 # ------------------------------------------------------------------------------
 
-def tones(folder, rf_hz, if_hz, start, stop):
-    """cg, S11 and I/Q balance with one tone at LO + IF."""
+def tones(folder, rf_hz, if_hz, clock_hz, start, stop):
+    """cg, S11, I/Q balance and active power with one tone at LO + IF."""
     data = window(read_table(folder / "tones.dat"), start, stop)
     time = data["time"]
     image = LO_HZ - if_hz
@@ -144,13 +167,32 @@ def tones(folder, rf_hz, if_hz, start, stop):
     i_out = phasors(time, column(data, "v_i"), base_terms)[0]
     q_out = phasors(time, column(data, "v_q"), base_terms)[0]
     iq_gain, iq_phase = quadrature(i_out, q_out)
-    return {
+    found = {
         "cg_db": gain_db(i_out, emf / 2),
         "cg_q_db": gain_db(q_out, emf / 2),
         "s11_db": s11_db(voltage, current),
         "iq_gain_db": iq_gain,
         "iq_phase_deg": iq_phase,
     }
+    return found | power(folder, clock_hz, start, stop)
+
+
+def power(folder, clock_hz, start, stop):
+    """Supply power plus C V^2 f for each clock pin, with C from the charge the pin takes."""
+    data = window(read_table(folder / "tones_power.dat"), start, stop)
+    time = data["time"]
+    vdd = column(data, "v(vdd)").mean()
+    found = {"supply_mw": delivered_mw(time, column(data, "v(vdd)"), column(data, "i(vdd)"))}
+    if found["supply_mw"] <= 0:
+        raise MeasureError("the supply delivers no power")
+    total = found["supply_mw"]
+    for pin in ("clkp", "clkn"):
+        capacitance = switched_ff(time, column(data, f"i(v{pin})"), vdd, clock_hz)
+        found[f"{pin}_ff"] = capacitance
+        found[f"{pin}_mw"] = 1e3 * capacitance * 1e-15 * vdd ** 2 * clock_hz
+        total += found[f"{pin}_mw"]
+    found["power_mw"] = total
+    return found
 
 
 def wake(folder, rf_hz, if_hz, span):

@@ -47,6 +47,7 @@ vport   port rfin 0
 .include rx_dut.inc
 
 .save v(emf) v(rfin) i(vport) v(ioutp) v(ioutn) v(qoutp) v(qoutn) i(vdd) v(vdd)
+.save v(clkp_s) i(vclkp) v(clkn_s) i(vclkn)
 .tran 20p 0.3u 0 20p
 
 .control
@@ -54,17 +55,18 @@ vport   port rfin 0
 * ss_cold and ff_cold, more than the 0.1 dB allowed a run-time lever
 option sparse
 run
-meas tran idd avg i(vdd) from=0.05u to=0.3u
-meas tran vsupply avg v(vdd) from=0.05u to=0.3u
-let power_mw = -idd * vsupply * 1000
-print power_mw
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* power on the simulator's own time points, clock edges included
+wrdata tones_power.dat v(vdd) i(vdd) v(clkp_s) i(vclkp) v(clkn_s) i(vclkn)
+
 linearize
 let v_port = v(rfin)
 let i_port = i(vport)
 let v_i = v(ioutp) - v(ioutn)
 let v_q = v(qoutp) - v(qoutn)
-set wr_singlescale
-set wr_vecnames
 wrdata tones.dat emf v_port i_port v_i v_q
 .endc
 .end

@@ -162,9 +162,88 @@ def tones_table(cg_db=23.5, zin=60.0, q_degrees=90.0):
     }
 
 
+def clock_drive(time, capacitance, clock_hz, vdd, resistance=400.0, edge=50e-12, invert=False):
+    """A trapezoid clock source charging a capacitor through its resistance, exact between time points.
+
+    One period is stepped from a settled start and repeated, so time must hold
+    whole periods of equal steps."""
+    period = 1 / clock_hz
+    step = time[1] - time[0]
+    local = np.arange(0, 3 * period, step)
+    rise = np.clip((local % period) / edge, 0, 1)
+    fall = np.clip((local % period - period / 2) / edge, 0, 1)
+    source = vdd * (rise - fall)
+    if invert:
+        source = vdd - source
+    tau = resistance * capacitance
+    pin = np.empty_like(local)
+    pin[0] = source[0]
+    for k in range(1, len(local)):
+        slope = (source[k] - source[k - 1]) / step
+        lag = pin[k - 1] - source[k - 1] + slope * tau
+        pin[k] = source[k] - slope * tau + lag * math.exp(-step / tau)
+    last = local >= 2 * period
+    source, pin = np.resize(source[last], len(time)), np.resize(pin[last], len(time))
+    # ngspice's branch current flows into the source's positive node
+    return source, -(source - pin) / resistance
+
+
+def power_table(supply_ma=10.0, clkp_ff=50.0, clkn_ff=50.0, clock_hz=1.26e9, vdd=1.8):
+    time = np.arange(0, 800e-9, 5e-12)
+    clkp, iclkp = clock_drive(time, clkp_ff * 1e-15, clock_hz, vdd)
+    clkn, iclkn = clock_drive(time, clkn_ff * 1e-15, clock_hz, vdd, invert=True)
+    return {
+        "time": time,
+        "v(vdd)": np.full_like(time, vdd),
+        "i(vdd)": np.full_like(time, -supply_ma * 1e-3) + 1e-3 * np.sin(2 * math.pi * LO * time),
+        "v(clkp_s)": clkp, "i(vclkp)": iclkp,
+        "v(clkn_s)": clkn, "i(vclkn)": iclkn,
+    }
+
+
+def test_power_counts_supply_and_clock_pins(tmp_path):
+    write_table(tmp_path / "tones_power.dat", power_table(supply_ma=10.0, clkp_ff=50.0, clkn_ff=150.0))
+    found = post.power(tmp_path, 1.26e9, 300e-9, 800e-9)
+    assert found["supply_mw"] == pytest.approx(18.0, rel=1e-3)
+    assert found["clkp_ff"] == pytest.approx(50.0, rel=0.02)
+    assert found["clkn_ff"] == pytest.approx(150.0, rel=0.02)
+    clocks = (50e-15 + 150e-15) * 1.8 ** 2 * 1.26e9 * 1e3
+    assert found["power_mw"] == pytest.approx(18.0 + clocks, rel=1e-3)
+
+
+def test_power_keeps_each_pin_apart_in_either_order(tmp_path):
+    write_table(tmp_path / "tones_power.dat", power_table(clkp_ff=150.0, clkn_ff=50.0))
+    found = post.power(tmp_path, 1.26e9, 300e-9, 800e-9)
+    assert found["clkp_ff"] == pytest.approx(150.0, rel=0.02)
+    assert found["clkn_ff"] == pytest.approx(50.0, rel=0.02)
+
+
+def test_power_capacitance_follows_the_clock(tmp_path):
+    write_table(tmp_path / "tones_power.dat", power_table(clkp_ff=50.0, clkn_ff=50.0, clock_hz=1.736e9))
+    found = post.power(tmp_path, 1.736e9, 300e-9, 800e-9)
+    assert found["clkp_ff"] == pytest.approx(50.0, rel=0.02)
+    assert post.power(tmp_path, 1.26e9, 300e-9, 800e-9)["clkp_ff"] > 65.0
+
+
+def test_power_missing_garbled_or_dead(tmp_path):
+    with pytest.raises(post.MeasureError):
+        post.power(tmp_path, 1.26e9, 300e-9, 800e-9)
+    table = power_table()
+    del table["i(vclkn)"]
+    write_table(tmp_path / "tones_power.dat", table)
+    with pytest.raises(post.MeasureError):
+        post.power(tmp_path, 1.26e9, 300e-9, 800e-9)
+    table = power_table()
+    table["i(vclkp)"] = np.zeros_like(table["time"])
+    write_table(tmp_path / "tones_power.dat", table)
+    with pytest.raises(post.MeasureError):
+        post.power(tmp_path, 1.26e9, 300e-9, 800e-9)
+
+
 def test_tones_bench(tmp_path):
     write_table(tmp_path / "tones.dat", tones_table(cg_db=23.5, zin=60.0))
-    found = post.tones(tmp_path, LO + IF, IF, 300e-9, 800e-9)
+    write_table(tmp_path / "tones_power.dat", power_table())
+    found = post.tones(tmp_path, LO + IF, IF, 1.26e9, 300e-9, 800e-9)
     assert found["cg_db"] == pytest.approx(23.5, abs=0.01)
     assert found["s11_db"] == pytest.approx(20 * math.log10(10 / 110), abs=0.05)
     assert found["iq_phase_deg"] == pytest.approx(90.0, abs=0.1)
@@ -173,18 +252,23 @@ def test_tones_bench(tmp_path):
 
 def test_tones_bench_sees_wrong_quadrature(tmp_path):
     write_table(tmp_path / "tones.dat", tones_table(q_degrees=-90.0))
-    assert post.tones(tmp_path, LO + IF, IF, 300e-9, 800e-9)["iq_phase_deg"] == pytest.approx(-90.0, abs=0.1)
+    write_table(tmp_path / "tones_power.dat", power_table())
+    assert post.tones(tmp_path, LO + IF, IF, 1.26e9, 300e-9, 800e-9)["iq_phase_deg"] == pytest.approx(-90.0, abs=0.1)
 
 
 def test_tones_bench_missing_and_garbled(tmp_path):
+    write_table(tmp_path / "tones_power.dat", power_table())
     with pytest.raises(post.MeasureError):
-        post.tones(tmp_path, LO + IF, IF, 300e-9, 800e-9)
+        post.tones(tmp_path, LO + IF, IF, 1.26e9, 300e-9, 800e-9)
     (tmp_path / "tones.dat").write_text("time emf v_port\n0 1 2\n1e-9 x 3\n2e-9 1 2\n")
     with pytest.raises(post.MeasureError):
-        post.tones(tmp_path, LO + IF, IF, 300e-9, 800e-9)
+        post.tones(tmp_path, LO + IF, IF, 1.26e9, 300e-9, 800e-9)
     write_table(tmp_path / "tones.dat", tones_table())
     with pytest.raises(post.MeasureError):
-        post.tones(tmp_path, LO + IF, IF, 300e-9, 900e-9)
+        post.tones(tmp_path, LO + IF, IF, 1.26e9, 300e-9, 900e-9)
+    (tmp_path / "tones_power.dat").unlink()
+    with pytest.raises(post.MeasureError):
+        post.tones(tmp_path, LO + IF, IF, 1.26e9, 300e-9, 800e-9)
 
 
 def test_wake_bench_window_follows_ready(tmp_path):
