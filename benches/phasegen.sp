@@ -6,17 +6,28 @@ phasegen bench: lo_run at 16 arrival phases across one clock period
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-* Each segment is 22 clock periods plus 1/16 of one, so every lo_run rise lands
-* 49.6 ps later in the clock cycle than the one before. A segment rests with
-* both controls low, shows precharge for 1.4 ns, then runs for 12 ns.
-.param tclk    = 793.65p
-.param tseg    = {22.0625 * tclk}
-.param tedge   = 50p
-.param tctl    = 100p
-.param trise   = 3n
-.param trun    = 12n
-.param tpre    = 1.2n
-.param wpre    = 1.4n
+* Each segment is a whole number of clock periods plus 1/16 of one, so every
+* lo_run rise lands 1/16 period later in the clock cycle than the one before
+* (49.6 ps at 1.26 GHz). A segment rests with both controls low, shows
+* precharge for 1.4 ns, then runs for 12 ns. A corner may set clock_hz (for
+* example 1.73568e9 for a 433.92 MHz LO), and the segments follow it.
+.param clock_hz = 1.26e9
+.param tclk     = {1 / clock_hz}
+.param periods  = {floor(17.4n / tclk) + 1}
+.param tseg     = {(periods + 0.0625) * tclk}
+.param tedge    = 50p
+.param tctl     = 100p
+.param trise    = 3n
+.param trun     = 12n
+.param tpre     = 1.2n
+.param wpre     = 1.4n
+
+* run length and the current window, for the control section
+.csparam tstop  = {16 * tseg}
+.csparam tfirst = {2 * tseg + 5n}
+.csparam tlast  = {2 * tseg + 5n + 12 * tclk}
+.csparam fclock = {clock_hz}
+.csparam vsup   = {vdd}
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -60,15 +71,27 @@ rbb7 bb7 vcm 1.8k
 * ------------------------------------------------------------------------------
 .control
 save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vdd)
-* 16 segments of 17.51 ns
-tran 2p 281n 0 5p
+save v(clkp_src) v(clkp) v(clkn_src) v(clkn)
+* 16 segments, 280 ns at 1.26 GHz
+tran 2p $&tstop 0 5p
 
 * Supply current over three LO periods of the third arrival, after its start
-let t0 = 2 * 22.0625 * 793.65p + 5n
-let t1 = t0 + 12 * 793.65p
-meas tran idd_run avg i(vdd) from=$&t0 to=$&t1
+meas tran idd_run avg i(vdd) from=$&tfirst to=$&tlast
 let run_ma = -1000 * idd_run
 echo "run_ma = $&run_ma"
+
+* Clock pins over the same window. The 50 ohm sources charge the pins almost
+* without loss, so their own power says little. The pin capacitance is taken
+* as charge over swing instead, and clk_uw is the C V^2 f that a CMOS clock
+* driver would spend on both pins.
+let i_clkp = abs(v(clkp_src) - v(clkp)) / 50
+let i_clkn = abs(v(clkn_src) - v(clkn)) / 50
+meas tran iabs_clkp avg i_clkp from=$&tfirst to=$&tlast
+meas tran iabs_clkn avg i_clkn from=$&tfirst to=$&tlast
+let clk_pin_ff = 1e15 * (iabs_clkp + iabs_clkn) / 2 / (2 * vsup * fclock)
+let clk_uw = 1e6 * (iabs_clkp + iabs_clkn) / 2 * vsup
+echo "clk_pin_ff = $&clk_pin_ff"
+echo "clk_uw = $&clk_uw"
 
 set wr_singlescale
 set wr_vecnames
