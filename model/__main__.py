@@ -109,9 +109,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
     parser.add_argument("--results", help="a folder of block results to evaluate, with no simulation")
     parser.add_argument("--sample", action="store_true", help="the folder holds a mismatch sample")
+    parser.add_argument("--clock-hz", type=float, default=runs.CLOCK_HZ,
+                        help="clock of the block runs, four times the LO (default %(default)g)")
     args = parser.parse_args(argv)
 
     try:
+        runs.set_clock(args.clock_hz)
         parts = [importlib.import_module(f".{name}", __package__) for name in NOMINAL_PARTS]
         if args.results:
             folder, cpu = args.results, None

@@ -16,7 +16,7 @@ from . import ModelError
 
 HERE = Path(__file__).resolve().parent
 
-CLOCK_HZ   = 1.26e9
+CLOCK_HZ   = 1.26e9          # set_clock() changes it for another band
 LO_HZ      = CLOCK_HZ / 4
 IF_HZ      = 4e6
 PATHS      = 8
@@ -57,6 +57,19 @@ class Blocks:
     conductance: np.ndarray     # S, PATHS x sweep points
     transimpedance: np.ndarray  # ohm, TIA j output per unit current into pair m, TIAS x TIAS
     outputs: dict               # "I", "Q": summer output per unit current into pair m
+
+
+# ------------------------------------------------------------------------------
+# Clock
+# ------------------------------------------------------------------------------
+
+def set_clock(clock_hz):
+    """Clock of the block runs; the LO and every frequency taken from it follow."""
+    global CLOCK_HZ, LO_HZ
+    if not (isinstance(clock_hz, (int, float)) and math.isfinite(clock_hz) and clock_hz > 0):
+        raise ModelError(f"clock {clock_hz!r} Hz is not a positive frequency")
+    CLOCK_HZ = float(clock_hz)
+    LO_HZ = CLOCK_HZ / 4
 
 
 # ------------------------------------------------------------------------------

@@ -32,8 +32,6 @@ HERE = Path(__file__).resolve().parent
 
 SOURCE_OHM = 50.0             # signal source of the tones bench
 BLOCK_F    = 100e-12          # external DC block
-RF_HZ      = runs.LO_HZ + runs.IF_HZ
-UPPER_HZ   = 2 * runs.LO_HZ + runs.IF_HZ
 SLOT       = 1 / runs.PATHS
 
 DECK            = "model_gain.sp"
@@ -60,6 +58,19 @@ class Pulse:
     """Rectangular pulse equivalent to one path's series conductance."""
     duty: float               # d, pulse width over the LO period
     resistance: float         # ohm, R_SW
+
+
+# ------------------------------------------------------------------------------
+# Tone frequencies
+# ------------------------------------------------------------------------------
+# Functions, not constants, so that they follow the clock set for the run.
+
+def rf_hz():
+    return runs.LO_HZ + runs.IF_HZ
+
+
+def upper_hz():
+    return 2 * runs.LO_HZ + runs.IF_HZ
 
 
 # ------------------------------------------------------------------------------
@@ -90,9 +101,9 @@ def write_deck(folder, header, netlist):
         "header": Path(header).resolve(),
         "netlist": Path(netlist).resolve(),
         "baseband": baseband,
-        "rf_hz": f"{RF_HZ:.6g}",
+        "rf_hz": f"{rf_hz():.6g}",
         "if_hz": f"{runs.IF_HZ:.6g}",
-        "upper_hz": f"{UPPER_HZ:.6g}",
+        "upper_hz": f"{upper_hz():.6g}",
         "sweep_low_hz": f"{SWEEP_HZ[0]:.6g}",
         "sweep_high_hz": f"{SWEEP_HZ[1]:.6g}"}))
     return deck
@@ -206,15 +217,15 @@ def read_port_matrix(folder):
     """Open-circuit impedances z11, z12, z21, z22 of the port at the tone (pad is port 1)."""
     frequency, values = runs.read_table(Path(folder) / PORT, "frequency",
                                         ["v(pada)", "v(rfa)", "v(padb)", "v(rfb)"], complex_values=True)
-    if len(frequency) != 1 or not math.isclose(frequency[0], RF_HZ, rel_tol=1e-6):
-        raise ModelError(f"{PORT}: one point at {RF_HZ:g} Hz expected")
+    if len(frequency) != 1 or not math.isclose(frequency[0], rf_hz(), rel_tol=1e-6):
+        raise ModelError(f"{PORT}: one point at {rf_hz():g} Hz expected")
     z11, z21, z12, z22 = values[:, 0]
     return z11, z12, z21, z22
 
 
 def read_port(folder):
     """Thevenin view of the source and port at the tone."""
-    return thevenin(*read_port_matrix(folder), source_impedance(RF_HZ))
+    return thevenin(*read_port_matrix(folder), source_impedance(rf_hz()))
 
 
 def read_branches(folder):
@@ -225,7 +236,7 @@ def read_branches(folder):
     for pair, name in enumerate(BASEBAND):
         frequency, values = runs.read_table(folder / name, "frequency", ["z0", "z1", "z2", "z3"],
                                             complex_values=True)
-        expected = [runs.IF_HZ, runs.IF_HZ + runs.LO_HZ, UPPER_HZ]
+        expected = [runs.IF_HZ, runs.IF_HZ + runs.LO_HZ, upper_hz()]
         if len(frequency) != 3 or not np.allclose(frequency, expected, rtol=1e-6):
             raise ModelError(f"{name}: points at {', '.join(f'{f:g}' for f in expected)} Hz expected")
         lower.append(values[pair, 0])
@@ -295,7 +306,7 @@ def curve(folder, blocks):
     folder = Path(folder)
     matrix = read_port_matrix(folder)
     lower, upper = read_branches(folder)
-    factors = gains(blocks, thevenin(*matrix, source_impedance(RF_HZ)), lower, upper)
+    factors = gains(blocks, thevenin(*matrix, source_impedance(rf_hz())), lower, upper)
     frequency, (z_bb, v_i) = runs.read_table(folder / SWEEP, "frequency", ["z0", "vi"], complex_values=True)
     if len(frequency) < 10 or frequency[0] > SWEEP_HZ[0] * 1.01 or frequency[-1] < SWEEP_HZ[1] * 0.99:
         raise ModelError(f"{SWEEP}: {frequency[0]:g} to {frequency[-1]:g} Hz does not hold the sweep")

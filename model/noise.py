@@ -86,7 +86,7 @@ def write_deck(folder, header, netlist, load):
         "header": Path(header).resolve(),
         "netlist": Path(netlist).resolve(),
         "baseband": baseband,
-        "rf_hz": f"{gn.RF_HZ:.6g}",
+        "rf_hz": f"{gn.rf_hz():.6g}",
         "if_hz": f"{runs.IF_HZ:.6g}"}))
     return deck
 
@@ -215,7 +215,7 @@ def evaluate(folder, blocks, table=sys.stderr):
     factors = gn.gains(blocks, port, *gn.read_branches(folder))
     runs.read_operating_point(folder / OPERATING_POINT)
     source = source_power(port)
-    series = {"port": read_power(folder / PORT, gn.RF_HZ), "switch": read_power(folder / SWITCH, gn.RF_HZ)}
+    series = {"port": read_power(folder / PORT, gn.rf_hz()), "switch": read_power(folder / SWITCH, gn.rf_hz())}
 
     figures, floors, parts = {}, {}, {}
     for output, reference in gn.REFERENCE.items():

@@ -167,7 +167,7 @@ def test_thevenin_of_a_tee():
 
 def test_source_impedance_has_the_block():
     # 100 pF at 319 MHz: -4.989 ohm
-    assert gn.source_impedance(gn.RF_HZ) == pytest.approx(50 - 4.9891j, abs=1e-3)
+    assert gn.source_impedance(gn.rf_hz()) == pytest.approx(50 - 4.9891j, abs=1e-3)
 
 
 def test_input_impedance():
