@@ -83,3 +83,7 @@ Every block worked at every crossed and skewed corner. What failed, and what was
 | rx_phasegen | counter B one count off at fs_cold_low; one overlap at fs_hot_low with a single synchroniser flop | Mended (B slaved to A, two-flop synchroniser); rows pg_order and pg_overlap in `signoff/cross.toml` |
 | rx_phasegen | gap over 40 ps at sf_cold_low; edges over 40 ps at the hot corners at 1.62 V | Listed in `signoff/pending` with their figures |
 | rx_summer | output common mode 10.5 mV below vcm at sf_hot_high | Mended (CMFB pair 9 to 18 um); listed in `signoff/pending` (crossed_idle), because an idle run at a fifth corner would add to CI's run time |
+
+## 6. Phase generator redesign and second clock
+
+The redesign attempts of "Phase generator: failures met and fixed", sections 17 to 21, were not run at these corners, because none held the gap at the locked corners first. The phase generator at these corners is therefore the one of section 2. The 1.73568 GHz clock was not run at these corners either, because the block already fails at ss_hot and ss_cold with that clock ("Second clock for the 433.92 MHz band").

@@ -48,3 +48,15 @@ None was kept. The phasegen bench of attempt 4 at tt drew 5.32 mA against 3.87 m
 ## 4. Outcome
 
 The 30 dB limit of rows hr3 and hr5 holds at every corner, and the 40 dB design target is missed at three corners of five (best figures in `signoff/pending`). Five recorded attempts show the reason. The phase generator alone can reach the target only with about 1.5 mA more current, which the power row does not leave, and a new gap trim. Beyond it, the TIAs and switches each hold only 43 to 45 dB alone at ss_cold, so they need larger matched devices too.
+
+## 5. Second clock
+
+The model runs at the 1.73568 GHz clock of the 433.92 MHz band with `--clock-hz 1.73568e9`. The design targets for mean less 3 sigma of 30 samples are 38 dB at 315 MHz and 35 dB at 433.92 MHz, against the 30 dB limit. At ss_cold, where the targets are set, the phase generator does not run at 1.73568 GHz ("Second clock for the 433.92 MHz band"), and the model stops on every sample with "the LO is still settling". The table below therefore compares the two clocks at tt, on the phase generator of this note, from one `signoff sim` of the model bench with 30 samples each (the 433.92 MHz run on a throw-away copy of `signoff/rx.toml` whose model command carries the option). The ss_cold row at 315 MHz is the CI figure of section 3.
+
+| Clock | Corner | HR3 mean | HR3 sigma | HR3 mean less 3 sigma | HR5 mean | HR5 sigma | HR5 mean less 3 sigma | Path delay sigma, mean of samples |
+|---|---|---|---|---|---|---|---|---|
+| 1.26 GHz | tt | 47.95 dB | 3.77 dB | 36.65 dB | 51.04 dB | 3.17 dB | 41.54 dB | 1.50 ps |
+| 1.73568 GHz | tt | 45.87 dB | 3.24 dB | 36.16 dB | 46.99 dB | 4.08 dB | 34.76 dB | 1.09 ps |
+| 1.26 GHz | ss_cold | | | 35.4 dB | | | 34.7 dB | 1.86 ps |
+
+With no mismatch the model reads HR3 47.9 dB and HR5 47.4 dB at tt with the faster clock, against 49.6 dB and 53.3 dB. The path delays spread less in picoseconds at 1.73568 GHz, but each picosecond is 38 % more LO phase, so the rejection drops by 0.5 dB (HR3) and 6.8 dB (HR5) at tt. HR5 misses the 35 dB target at 433.92 MHz by 0.2 dB at tt, and both stay above the 30 dB limit. The phase generator was not changed, so the flops and clock receivers keep their gate area.

@@ -65,9 +65,19 @@ The phasegen testbench gives the figures below with the 48 um switch bank as loa
 
 The same bench at the kit's skewed corners and at the crossings of supply, temperature and passives is in "Crossed and skewed corners". The start is clean at all of them.
 
+The bench also measures the clock pins. The table below gives the supply current and the pin capacitance at both clocks, with the extracted switch bank. The 1.26 GHz figures are from one `signoff sim` of phasegen at tt on `signoff/rx.toml`, and the 1.73568 GHz ones from `signoff/band433.toml` (tt and ff_hot with `--corner`), all on the working tree of the change that added the clock parameter. The gap and edge at tt read the same as in CI (21.3 to 28.8 ps and 35.8 ps).
+
+| Figure | 1.26 GHz, tt | 1.73568 GHz, tt | 1.73568 GHz, ff_hot |
+|---|---|---|---|
+| Supply current, running (mA) | 3.87 | 5.47 | 6.79 |
+| Clock pin capacitance, charge over swing, mean of the two pins (fF) | 98.0 | 97.3 | 103.5 |
+| C V^2 f of both pins (uW) | 800 | 1095 | 1408 |
+
+Each pin drives its two receivers and the synchroniser's transmission gates, about 84 um of gate. At 1.73568 GHz the block runs at tt, ff_hot and ff_cold and fails at ss_hot and ss_cold. Those figures and the cause are in "Second clock for the 433.92 MHz band".
+
 ## 6. Testbench and measurement
 
-The testbench benches/phasegen.sp drives the clocks, lo_run and precharge through 50 ohm with 50 ps and 100 ps edges, and loads the outputs with rx_switches, whose RF node sees 50 ohm and whose baseband nodes see 1.8 kohm to VCM. Each of the 16 segments lasts 22 1/16 clock periods, so each lo_run rise lands 49.6 ps later in the clock cycle than the one before. A segment rests with both controls low, shows precharge for 1.4 ns and runs for 12 ns. The deck prints run_ma over three LO periods of the third arrival and writes the eight outputs to phasegen_lo.txt in the run folder.
+The testbench benches/phasegen.sp drives the clocks, lo_run and precharge through 50 ohm with 50 ps and 100 ps edges, and loads the outputs with rx_switches, whose RF node sees 50 ohm and whose baseband nodes see 1.8 kohm to VCM. The clock is the parameter clock_hz (1.26 GHz unless a corner sets it). Each of the 16 segments lasts the smallest whole number of clock periods over 17.4 ns plus 1/16 of a period (22 1/16 periods at 1.26 GHz), so each lo_run rise lands 1/16 period (49.6 ps at 1.26 GHz) later in the clock cycle than the one before. A segment rests with both controls low, shows precharge for 1.4 ns and runs for 12 ns. Over three LO periods of the third arrival the deck prints run_ma, the clock pin capacitance clk_pin_ff (the mean charge each 50 ohm source moves into its pin, over twice the swing and the clock frequency) and clk_uw, the C V^2 f of both pins that a CMOS clock driver would spend. The sources' own power is no measure, because they charge the pins through 50 ohm with 50 ps ramps and take most of the charge back. The deck writes the eight outputs to phasegen_lo.txt in the run folder.
 
 The post script benches/phasegen.py reads that file and prints the figures below. It exits non-zero, without the figures, if the file is missing, empty or garbled, and prints no figure it could not measure.
 
@@ -87,6 +97,8 @@ Only the start pulse and the next three LO periods (25 pulses) of each arrival a
 The smallest gap at the fast corners is the one from the start pulse to lo0, about 3 ps below the steady gaps into lo0.
 
 ## 7. Limitations
+
+A redesign for the budgets of the design review (2.4 mA at tt, edges of 40 ps or less at every corner, small clock receivers at the pins, a third-size AOI with a taper) was simulated in three forms and not kept, because none held the gap between 15 and 40 ps at every locked corner. The attempts and their figures are in "Phase generator: failures met and fixed", sections 17 to 21. With the flops and receivers at their present area and a small inverter at each pin, the clock path alone drew 2.2 to 2.5 mA at tt.
 
 The supply current while running is about 3.8 mA at tt against a budget of 2.4 mA. The clock receivers, which drive the large slave clock devices of four flops, draw about a quarter of it, and the AOI gates and drivers, which switch about 150 fF per phase and the switch gates, draw most of the rest. Smaller designs were simulated and none kept every figure of this one. They are described in "Phase generator: failures met and fixed", sections 9 to 11.
 
