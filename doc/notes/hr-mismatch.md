@@ -51,7 +51,7 @@ The 30 dB limit of rows hr3 and hr5 holds at every corner, and the 40 dB design 
 
 ## 5. Second clock
 
-The model runs at the 1.73568 GHz clock of the 433.92 MHz band with `--clock-hz 1.73568e9`. The design targets for mean less 3 sigma of 30 samples are 38 dB at 315 MHz and 35 dB at 433.92 MHz, against the 30 dB limit. At ss_cold, where the targets are set, the phase generator does not run at 1.73568 GHz ("Second clock for the 433.92 MHz band"), and the model stops on every sample with "the LO is still settling". The table below therefore compares the two clocks at tt, on the phase generator of this note, from one `signoff sim` of the model bench with 30 samples each (the 433.92 MHz run on a throw-away copy of `signoff/rx.toml` whose model command carries the option). The ss_cold row at 315 MHz is the CI figure of section 3.
+The model runs at the 1.73568 GHz clock of the 433.92 MHz band with `--clock-hz 1.73568e9`. The design targets for mean less 3 sigma of 30 samples are 38 dB at 315 MHz and 35 dB at 433.92 MHz, against the 30 dB limit. At ss_cold, where the targets are set, the phase generator does not run at 1.73568 GHz ("Second clock for the 433.92 MHz band"), and the model stops with "the LO is still settling" (one run without mismatch at ss_cold). The table below therefore compares the two clocks at tt, on the phase generator of this note, from one `signoff sim` of the model bench with 30 samples each (the 433.92 MHz run on a throw-away copy of `signoff/rx.toml` whose model command carries the option). The ss_cold row at 315 MHz is the CI figure of section 3.
 
 | Clock | Corner | HR3 mean | HR3 sigma | HR3 mean less 3 sigma | HR5 mean | HR5 sigma | HR5 mean less 3 sigma | Path delay sigma, mean of samples |
 |---|---|---|---|---|---|---|---|---|

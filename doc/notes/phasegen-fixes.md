@@ -100,4 +100,4 @@ No attempt came near 2.4 mA at tt. With the flops and receivers at their present
 
 ## 22. Counters too slow for a 1.73568 GHz clock at the slow corners
 
-The full phasegen bench at a 1.73568 GHz clock (433.92 MHz LO) gave 16 order errors and 77 overlaps at ss_cold and 256 overlaps at ss_hot, while tt, ff_hot and ff_cold ran clean. The masters and their inverse inverters (4/8 um in counter A, 3/6 um and a 6/6 um NAND in counter B) do not settle within the 288 ps half clock at ss, so an inverse slave misses its half clock. Wider inverse inverters, and then wider master clock devices as well, still gave order errors and overlaps at ss_hot and ss_cold in three-arrival runs. Not fixed. The runs, the internal timing and the attempts are in "Second clock for the 433.92 MHz band", sections 2 and 3, and the band433 rows that it misses stand in `signoff/pending`.
+The full phasegen bench at a 1.73568 GHz clock (433.92 MHz LO) gave 16 order errors and 77 overlaps at ss_cold and 256 overlaps at ss_hot, while tt, ff_hot and ff_cold ran clean. The masters and their inverse inverters (4/8 um in counter A, 3/6 um and a 6/6 um NAND in counter B) do not settle within the 288 ps half clock at ss, so an inverse slave misses its half clock. Wider inverse inverters, and then wider master clock devices as well, still gave order errors and overlaps at ss_hot and ss_cold in three-arrival runs. Masters doubled throughout, with the phase dummies doubled to match, ran clean at both slow corners but gave gaps up to 54.3 ps at ss_cold with that clock and moved the 1.26 GHz gap at ss_cold to 25.7 to 41.6 ps. Not fixed. The runs, the internal timing and the attempts are in "Second clock for the 433.92 MHz band", sections 2 and 3, and the band433 rows that it misses stand in `signoff/pending`.
