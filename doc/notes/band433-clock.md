@@ -34,7 +34,7 @@ The block runs at tt, ff_hot and ff_cold and fails at both slow corners, so ever
 
 Internal nodes of a three-arrival run at ss_hot show the counters, not the gates, failing. Flop b2's master fell 215 ps after its master opened, and its NAND inverse (6/6 um, PMOS at L 0.18 um) took another 222 ps to rise, so the inverse slave that makes phase7 missed its half clock and phase7 fell one half clock late. lo2, which ends on phase7, then stayed high for 754 ps against about 260 ps. At ss_cold master a1 fell 189 ps after it opened and its inverse rose 173 ps later, 47 ps after A's slaves had opened, and master a2 crossed mid-rail twice within 28 ps as its half clock closed. The C2MOS masters do not regenerate, so a late master hands a mid-level to its inverse inverter.
 
-Three attempts were made, all three-arrival runs of private copies. Inverse inverters widened to 8/16 um (b2's NAND to 12 um NMOS and 10 um PMOS) gave 8 order errors and 17 overlaps at ss_hot and no measurable arrival at ss_cold. With the masters' clock devices widened to 12/6 um as well, ss_cold gave 6 order errors and 11 overlaps: master a1 still fell 247 ps into its 320 ps half clock, because the master drives a slave's data gates (37 um) and the inverse inverter with a 4 um data NMOS in series. A faster master needs wider data devices, which load phase0 and phase6 and, through the load dummies, every phase, so it moves the gap at 1.26 GHz. A third copy had every master doubled (16/16/8/8 um), the inverse inverters of the first attempt and the six phase dummies doubled to match. At 1.73568 GHz it gave no order error and no overlap at ss_hot and ss_cold, but gaps of 25.3 to 42.0 ps at ss_hot and 35.1 to 54.3 ps at ss_cold and edges of 47.2 and 42.0 ps, and at 1.26 GHz its gap at ss_cold widened from 29.8 to 39.4 ps (CI) to 25.7 to 41.6 ps. The gap would need a new trim of the AOI PMOS at both clocks, so the copy was not kept. The phase generator copy with a third-size AOI and a taper ("Phase generator: failures met and fixed", section 20) failed at a 1.9 GHz clock at ss_cold in the same way.
+Four attempts were made, all three-arrival runs of private copies. Inverse inverters widened to 8/16 um (b2's NAND to 12 um NMOS and 10 um PMOS) gave 8 order errors and 17 overlaps at ss_hot and no measurable arrival at ss_cold. With the masters' clock devices widened to 12/6 um as well, ss_cold gave 6 order errors and 11 overlaps: master a1 still fell 247 ps into its 320 ps half clock, because the master drives a slave's data gates (37 um) and the inverse inverter with a 4 um data NMOS in series. A faster master needs wider data devices, which load phase0 and phase6 and, through the load dummies, every phase, so it moves the gap at 1.26 GHz. A third copy had every master doubled (16/16/8/8 um), the inverse inverters of the first attempt and the six phase dummies doubled to match. At 1.73568 GHz it gave no order error and no overlap at ss_hot and ss_cold, but gaps of 25.3 to 42.0 ps at ss_hot and 35.1 to 54.3 ps at ss_cold and edges of 47.2 and 42.0 ps, and at 1.26 GHz its gap at ss_cold widened from 29.8 to 39.4 ps (CI) to 25.7 to 41.6 ps. Masters 1.5 times as wide (12/12/6/6 um, dummies to match) also ran clean at both slow corners with the faster clock (gaps 27.3 to 47.3 ps at ss_hot and 34.4 to 63.1 ps at ss_cold), and put the 1.26 GHz gap at ss_cold at 28.6 to 43.1 ps. The gap would need a new trim of the AOI PMOS at both clocks, so neither copy was kept. The phase generator copy with a third-size AOI and a taper ("Phase generator: failures met and fixed", section 20) failed at a 1.9 GHz clock at ss_cold in the same way.
 
 Neither the 1.9 GHz toggle rate nor the 200 ps handoff at ss_cold was reached. In the run at ss_hot above, the CLKP-to-CLKN handoff (B's master settling after it opens on A's inverse node) took 193 ps for b1 and 215 ps for b2, and A's inverse nodes settled only 14 ps before A's slaves opened.
 
