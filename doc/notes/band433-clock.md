@@ -28,7 +28,7 @@ The phase generator of "rx_phasegen: eight-phase LO generator" (194 MOSFETs, unc
 | run_ma (mA) | 5.47 | 4.84 | 3.54 | 6.79 | 6.07 | |
 | Clock pin capacitance (fF) | 97.3 | 94.4 | 88.5 | 103.5 | 99.3 | |
 
-The block runs at tt, ff_hot and ff_cold and fails at both slow corners, so every row of `signoff/band433.toml` except at ff_cold is missed and stands in `signoff/pending`. The model at ss_cold with this clock stops with "the LO is still settling", for the same reason.
+The block runs at tt, ff_hot and ff_cold and fails at both slow corners. Every row of `signoff/band433.toml` is met at ff_cold and missed at ss_hot, ss_cold or both, so all five stand in `signoff/pending`. The model at ss_cold with this clock stops with "the LO is still settling", for the same reason.
 
 ## 3. Cause at the slow corners
 
@@ -36,7 +36,7 @@ Internal nodes of a three-arrival run at ss_hot show the counters, not the gates
 
 Four attempts were made, all three-arrival runs of private copies. Inverse inverters widened to 8/16 um (b2's NAND to 12 um NMOS and 10 um PMOS) gave 8 order errors and 17 overlaps at ss_hot and no measurable arrival at ss_cold. With the masters' clock devices widened to 12/6 um as well, ss_cold gave 6 order errors and 11 overlaps: master a1 still fell 247 ps into its 320 ps half clock, because the master drives a slave's data gates (37 um) and the inverse inverter with a 4 um data NMOS in series. A faster master needs wider data devices, which load phase0 and phase6 and, through the load dummies, every phase, so it moves the gap at 1.26 GHz. A third copy had every master doubled (16/16/8/8 um), the inverse inverters of the first attempt and the six phase dummies doubled to match. At 1.73568 GHz it gave no order error and no overlap at ss_hot and ss_cold, but gaps of 25.3 to 42.0 ps at ss_hot and 35.1 to 54.3 ps at ss_cold and edges of 47.2 and 42.0 ps, and at 1.26 GHz its gap at ss_cold widened from 29.8 to 39.4 ps (CI) to 25.7 to 41.6 ps. Masters 1.5 times as wide (12/12/6/6 um, dummies to match) also ran clean at both slow corners with the faster clock (gaps 27.3 to 47.3 ps at ss_hot and 34.4 to 63.1 ps at ss_cold), and put the 1.26 GHz gap at ss_cold at 28.6 to 43.1 ps. The gap would need a new trim of the AOI PMOS at both clocks, so neither copy was kept. The phase generator copy with a third-size AOI and a taper ("Phase generator: failures met and fixed", section 20) failed at a 1.9 GHz clock at ss_cold in the same way.
 
-Neither the 1.9 GHz toggle rate nor the 200 ps handoff at ss_cold was reached. In the run at ss_hot above, the CLKP-to-CLKN handoff (B's master settling after it opens on A's inverse node) took 193 ps for b1 and 215 ps for b2, and A's inverse nodes settled only 14 ps before A's slaves opened.
+No form that keeps the 1.26 GHz gap reached the 1.9 GHz toggle rate or the 200 ps handoff at ss_cold. In the run at ss_hot above, the CLKP-to-CLKN handoff (B's master settling after it opens on A's inverse node) took 193 ps for b1 and 215 ps for b2, and A's inverse nodes settled only 14 ps before A's slaves opened.
 
 ## 4. Model at 433.92 MHz
 
