@@ -60,3 +60,5 @@ The model runs at the 1.73568 GHz clock of the 433.92 MHz band with `--clock-hz 
 | 1.26 GHz | ss_cold | | | 35.4 dB | | | 34.7 dB | 1.86 ps |
 
 With no mismatch the model reads HR3 47.9 dB and HR5 47.4 dB at tt with the faster clock, against 49.6 dB and 53.3 dB. The path delays spread less in picoseconds at 1.73568 GHz, but each picosecond is 38 % more LO phase, so the rejection drops by 0.5 dB (HR3) and 6.8 dB (HR5) at tt. HR5 misses the 35 dB target at 433.92 MHz by 0.2 dB at tt, and both stay above the 30 dB limit. The phase generator was not changed, so the flops and clock receivers keep their gate area.
+
+The copy of the phase generator with masters 1.5 times as wide, which runs at 1.73568 GHz at ss_cold ("Second clock for the 433.92 MHz band", section 3), was also run through the model at ss_cold with 30 samples at both clocks, on private configurations that replace only rx_phasegen's schematic. At 1.26 GHz it reads HR3 36.0 dB and HR5 36.8 dB (mean less 3 sigma), against 35.4 and 34.7 dB for the design as it stands, and 45.8 and 49.9 dB without mismatch. At 1.73568 GHz it reads 37.9 and 33.9 dB without mismatch, and 15 of the 30 samples stop with "the LO is still settling" (the path coefficients move by about 1 % from one period to the next), so the counters are at the edge of their timing there. The 15 that settle give 31.8 and 27.5 dB, with a path delay sigma of 3.0 ps. The copy was not kept, for the gap reasons given in that note.
