@@ -87,3 +87,5 @@ Every block worked at every crossed and skewed corner. What failed, and what was
 ## 6. Phase generator redesign and second clock
 
 The redesign attempts of "Phase generator: failures met and fixed", sections 17 to 21, were not run at these corners, because none held the gap at the locked corners first. The phase generator at these corners is therefore the one of section 2. The 1.73568 GHz clock was not run at these corners either, because the block already fails at ss_hot and ss_cold with that clock ("Second clock for the 433.92 MHz band").
+
+The four skewed corners of `signoff/cross.toml` were run again with the phasegen bench that takes the clock as a parameter (one `signoff sim` each). Every gap and edge read the same as in CI, and the clock pins read 93.9 fF (fs_cold_low), 99.3 fF (fs_hot_low), 91.4 fF (sf_cold_low) and 96.9 fF (sf_hot_low) as charge over swing, with 3.32, 3.57, 3.21 and 3.46 mA of supply current.
