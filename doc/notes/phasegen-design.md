@@ -101,7 +101,7 @@ The smallest gap at the fast corners is the one from the start pulse to lo0, abo
 
 ## 7. Limitations
 
-A redesign for the budgets of the design review (2.4 mA at tt, edges of 40 ps or less at every corner, small clock receivers at the pins, a third-size AOI with a taper) was simulated in three forms and not kept, because none held the gap between 15 and 40 ps at every locked corner. The attempts and their figures are in "Phase generator: failures met and fixed", sections 17 to 21. With the flops and receivers at their present area and a small inverter at each pin, the clock path alone drew 2.2 to 2.5 mA at tt.
+A redesign for the phase generator's budgets in the architecture, section 9 (2.4 mA at tt, edges of 40 ps or less at every corner, small clock receivers at the pins, a third-size AOI with a taper) was simulated in three forms and not kept, because none held the gap between 15 and 40 ps at every locked corner. The attempts and their figures are in "Phase generator: failures met and fixed", sections 17 to 21. With the flops and receivers at their present area and a small inverter at each pin, the clock path alone drew 2.2 to 2.5 mA at tt.
 
 The supply current while running is about 3.8 mA at tt against a budget of 2.4 mA. The clock receivers, which drive the large slave clock devices of four flops, draw about a quarter of it, and the AOI gates and drivers, which switch about 150 fF per phase and the switch gates, draw most of the rest. Smaller designs were simulated and none kept every figure of this one. They are described in "Phase generator: failures met and fixed", sections 9 to 11.
 
