@@ -153,6 +153,24 @@ def tones(folder, rf_hz, if_hz, start, stop):
     }
 
 
+def hr_tones(folder, harmonic, if_hz, start, stop):
+    """Conversion gain of I and Q for one tone at harmonic x LO + IF."""
+    if harmonic not in (3, 5):
+        raise MeasureError(f"harmonic {harmonic:g} is not measured; hr_tones takes 3 or 5")
+    data = window(read_table(folder / "hr_tones.dat"), start, stop)
+    time = data["time"]
+    rf_hz = harmonic * LO_HZ + if_hz
+    source = column(data, "emf")
+    (emf,) = phasors(time, source, [rf_hz])
+    # A deck and a post that disagree on the harmonic would fit a tone that is not there
+    fitted = np.real(emf * np.exp(2j * math.pi * rf_hz * time))
+    if not np.sqrt(np.mean((source - fitted) ** 2)) < 0.01 * abs(emf):
+        raise MeasureError(f"the EMF is no tone at {rf_hz:.6g} Hz")
+    i_out = phasors(time, column(data, "v_i"), [if_hz])[0]
+    q_out = phasors(time, column(data, "v_q"), [if_hz])[0]
+    return {"cg_i_db": gain_db(i_out, emf / 2), "cg_q_db": gain_db(q_out, emf / 2)}
+
+
 def wake(folder, rf_hz, if_hz, span):
     """Gain over the span that follows READY."""
     table = read_table(folder / "wake.dat")
@@ -246,9 +264,12 @@ def main(argv):
     settings = {}
     for word in argv[2:]:
         name, _, value = word.partition("=")
-        settings[name] = float(value)
+        try:
+            settings[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{name}: '{value}' is not a number") from None
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    benches = {"tones": tones, "wake": wake, "iip3": iip3, "idle": idle}
+    benches = {"tones": tones, "hr_tones": hr_tones, "wake": wake, "iip3": iip3, "idle": idle}
     if argv[1] not in benches:
         raise MeasureError(f"no bench {argv[1]}")
     try:

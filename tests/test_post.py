@@ -311,3 +311,60 @@ def test_main_rejects_unknown_bench_and_prints_nothing(tmp_path, monkeypatch, ca
     with pytest.raises(post.MeasureError):
         post.main(["post.py", "tones", "rf_hz=319e6"])
     assert capsys.readouterr().out == ""
+
+
+# ------------------------------------------------------------------------------
+# Harmonic tones
+# ------------------------------------------------------------------------------
+
+def hr_tones_table(harmonic, i_db, q_db, emf_amplitude=0.02):
+    time = np.arange(0, 0.3e-6, 20e-12)
+    incident = emf_amplitude / 2
+    return {
+        "time": time,
+        "emf": tone(time, emf_amplitude, harmonic * LO + IF, 25),
+        "v_i": 0.003 + tone(time, incident * 10 ** (i_db / 20), IF, 40) + tone(time, 0.01, 8 * LO),
+        "v_q": -0.002 + tone(time, incident * 10 ** (q_db / 20), IF, -50) + tone(time, 0.01, 8 * LO),
+    }
+
+
+@pytest.mark.parametrize("harmonic", [3, 5])
+def test_hr_tones_gain_of_i_and_q(tmp_path, harmonic):
+    # I and Q unequal in both orders, so a swap shows
+    for i_db, q_db in ((-22.0, -28.0), (-28.0, -22.0)):
+        write_table(tmp_path / "hr_tones.dat", hr_tones_table(harmonic, i_db, q_db))
+        found = post.hr_tones(tmp_path, harmonic, IF, 0.05e-6, 0.3e-6)
+        assert found["cg_i_db"] == pytest.approx(i_db, abs=0.01)
+        assert found["cg_q_db"] == pytest.approx(q_db, abs=0.01)
+
+
+def test_hr_tones_gain_is_against_half_the_emf(tmp_path):
+    # 1 mV out for a 20 mV EMF: incident wave 10 mV, so -20 dB, not -26 dB
+    write_table(tmp_path / "hr_tones.dat", hr_tones_table(3, -20.0, -20.0))
+    assert post.hr_tones(tmp_path, 3, IF, 0.05e-6, 0.3e-6)["cg_i_db"] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_hr_tones_refuses_another_harmonic(tmp_path):
+    write_table(tmp_path / "hr_tones.dat", hr_tones_table(5, -22.0, -22.0))
+    with pytest.raises(post.MeasureError):
+        post.hr_tones(tmp_path, 3, IF, 0.05e-6, 0.3e-6)
+    with pytest.raises(post.MeasureError):
+        post.hr_tones(tmp_path, 1, IF, 0.05e-6, 0.3e-6)
+
+
+def test_hr_tones_missing_and_garbled(tmp_path, monkeypatch):
+    with pytest.raises(post.MeasureError):
+        post.hr_tones(tmp_path, 3, IF, 0.05e-6, 0.3e-6)
+    (tmp_path / "hr_tones.dat").write_text("time emf v_i v_q\n0 1 2 3\n2e-11 1 nan 3\n4e-11 1 2 3\n")
+    with pytest.raises(post.MeasureError):
+        post.hr_tones(tmp_path, 3, IF, 0.05e-6, 0.3e-6)
+    columns = hr_tones_table(3, -22.0, -22.0)
+    del columns["v_q"]
+    write_table(tmp_path / "hr_tones.dat", columns)
+    with pytest.raises(post.MeasureError):
+        post.hr_tones(tmp_path, 3, IF, 0.05e-6, 0.3e-6)
+    # the harmonic comes from the run's parameter, and an unset one fails
+    write_table(tmp_path / "hr_tones.dat", hr_tones_table(3, -22.0, -22.0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(post.MeasureError):
+        post.main(["post.py", "hr_tones", "harmonic=", "if_hz=4e6", "start=0.05e-6", "stop=0.3e-6"])
