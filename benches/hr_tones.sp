@@ -11,7 +11,7 @@ hr_tones: whole receiver, LO running, one tone at a harmonic of the LO + 4 MHz
 .param frf={harmonic * 315e6 + 4e6}
 * Five times tones' EMF: the harmonic reaches the outputs 45 to 55 dB down,
 * and at 20 mV the run-to-run residue of the simulator at 4 MHz (up to
-* 0.06 mV) was a tenth of it
+* 0.06 mV) was up to a sixth of it
 .param vemf=0.1
 
 * ------------------------------------------------------------------------------

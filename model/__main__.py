@@ -42,11 +42,14 @@ def evaluate(blocks, table=None):
     if not settling < SETTLE_LIMIT:
         raise ModelError(f"the LO is still settling: path coefficients move by {settling:.2e} "
                          f"of the fundamental from one period to the next")
-    coefficients = hr.fourier(waves)
+    coefficients = hr.rf_node_coefficients(waves, runs.PERIODS, blocks.port)
     if np.abs(coefficients[:, 0]).min() == 0:
         raise ModelError("a path has no fundamental")
-    drivers = hr.fourier(hr.path_conductance(volts, blocks.sweep, hr.ideal_switches(blocks.conductance)))
-    switches = hr.fourier(hr.path_conductance(hr.ideal_gates(volts), blocks.sweep, blocks.conductance))
+    drivers = hr.rf_node_coefficients(hr.path_conductance(volts, blocks.sweep, hr.ideal_switches(blocks.conductance)),
+                                      runs.PERIODS, blocks.port)
+    switches = hr.rf_node_coefficients(hr.path_conductance(hr.ideal_gates(volts), blocks.sweep, blocks.conductance),
+                                       runs.PERIODS, blocks.port)
+    source = hr.fourier(waves)
 
     transimpedance = blocks.transimpedance
     if not np.all(np.isfinite(transimpedance)) or np.abs(np.diag(transimpedance)).min() == 0:
@@ -61,6 +64,7 @@ def evaluate(blocks, table=None):
         weights[output] = measured
         parts[output] = {
             "": rejections(coefficients, measured, transimpedance),
+            "ideal_source": rejections(source, measured, transimpedance),
             "lo": rejections(coefficients, ideal, ideal_tia),
             "pg": rejections(drivers, ideal, ideal_tia),
             "sw": rejections(switches, ideal, ideal_tia),
@@ -69,7 +73,7 @@ def evaluate(blocks, table=None):
 
     # rejection, worse of I and Q
     for n in (3, 5):
-        for part in ("", "lo", "pg", "sw", "tia", "sum"):
+        for part in ("", "ideal_source", "lo", "pg", "sw", "tia", "sum"):
             name = f"hr{n}_{part}_db".replace("__", "_")
             figures[name] = min(parts["I"][part][n], parts["Q"][part][n])
         figures[f"hr{n}_i_db"] = parts["I"][""][n]

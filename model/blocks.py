@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ModelError
+from .harmonics import thevenin
 
 HERE = Path(__file__).resolve().parent
 
@@ -31,12 +32,14 @@ SWEEP_V    = 1e-3            # vrf in switches.sp
 SEED_STEP  = 1000            # seeds of the second and third circuits, clear of the 30 samples
 OP_LIMIT_V = 0.2             # a latched amplifier sits about 1 V from vcm
 TIMEOUT_S  = 600
+ORDER      = 128             # LO harmonics of the RF node's view
 
 WINDOW_S        = SETTLE_S + RUN_S
 GATES           = "model_gates.txt"
 SWITCHES        = "model_switches.txt"
 OPERATING_POINT = "model_op.txt"
 BASEBAND        = [f"model_baseband{k}.txt" for k in range(TIAS)]
+PORT            = ["model_port_upper.txt", "model_port_lower.txt"]
 LOG             = "model_blocks.log"
 OUTPUT_NODES    = ["t0p", "t0n", "t1p", "t1n", "t2p", "t2n", "t3p", "t3n", "ioutp", "ioutn", "qoutp", "qoutn"]
 
@@ -57,6 +60,7 @@ class Blocks:
     conductance: np.ndarray     # S, PATHS x sweep points
     transimpedance: np.ndarray  # ohm, TIA j output per unit current into pair m, TIAS x TIAS
     outputs: dict               # "I", "Q": summer output per unit current into pair m
+    port: object = None         # harmonics.Thevenin of the RF node; None for an ideal source
 
 
 # ------------------------------------------------------------------------------
@@ -88,6 +92,11 @@ def write_decks(folder, header, netlist, vdd, seed):
         "run_s": f"{RUN_S:.6g}",
         "save_s": f"{WINDOW_S - MARGIN_S:.6g}",
         "stop_s": f"{WINDOW_S + PERIODS * period + MARGIN_S:.6g}",
+        "upper_points": ORDER + 1,
+        "upper_stop": f"{ORDER * LO_HZ + IF_HZ:.9g}",
+        "lower_points": ORDER,
+        "lower_start": f"{LO_HZ - IF_HZ:.9g}",
+        "lower_stop": f"{ORDER * LO_HZ - IF_HZ:.9g}",
         "gate_min": f"{GATE_MIN_V:.3f}",
         "gate_max": f"{float(vdd) + GATE_ABOVE:.3f}"}))
     return blocks
@@ -127,7 +136,7 @@ def run_from_environment():
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = write_decks(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                        os.environ["SIGNOFF_VDD"], os.environ.get("SIGNOFF_SEED", ""))
-    return folder, run_deck(deck, LOG, [GATES, SWITCHES, OPERATING_POINT, *BASEBAND])
+    return folder, run_deck(deck, LOG, [GATES, SWITCHES, *PORT, OPERATING_POINT, *BASEBAND])
 
 
 # ------------------------------------------------------------------------------
@@ -215,4 +224,17 @@ def read_blocks(folder):
         transimpedance[:, pair] = values[:TIAS, 0]
         outputs["I"][pair], outputs["Q"][pair] = values[TIAS:, 0]
 
-    return Blocks(time, gates, sweep, currents / SWEEP_V, transimpedance, outputs)
+    return Blocks(time, gates, sweep, currents / SWEEP_V, transimpedance, outputs, read_port(folder))
+
+
+def read_port(folder):
+    """The RF node's Thevenin view from the two AC sweeps of the switch circuit."""
+    sides = []
+    for name, first in zip(PORT, (IF_HZ, LO_HZ - IF_HZ)):
+        frequency, values = read_table(Path(folder) / name, "frequency", ["v(rfa)", "v(rfb)"], complex_values=True)
+        points = ORDER + 1 if first == IF_HZ else ORDER
+        expected = first + LO_HZ * np.arange(points)
+        if len(frequency) != points or not np.allclose(frequency, expected, rtol=1e-6):
+            raise ModelError(f"{name}: {points} points a LO apart from {first:g} Hz expected")
+        sides.append(values)
+    return thevenin(*sides)

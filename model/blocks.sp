@@ -62,6 +62,13 @@ source @switches@
 save i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7)
 dc vgate @gate_min@ @gate_max@ 5m
 wrdata model_switches.txt i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7)
+
+* RF node's view at m f_LO + f_IF and m f_LO - f_IF, every switch off
+save v(rfa) v(rfb)
+ac lin @upper_points@ @if_hz@ @upper_stop@
+wrdata model_port_upper.txt v(rfa) v(rfb)
+ac lin @lower_points@ @lower_start@ @lower_stop@
+wrdata model_port_lower.txt v(rfa) v(rfb)
 destroy all
 
 * operating point of the TIAs and summers

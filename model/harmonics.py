@@ -8,6 +8,7 @@
 # TIA transimpedance through the summer input that takes it, both complex.
 
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -48,6 +49,68 @@ def fourier(waves, harmonics=HARMONICS):
     steps = waves.shape[-1]
     phase = 2j * math.pi * np.arange(steps) / SAMPLES
     return np.array([waves @ np.exp(-n * phase) / steps for n in harmonics]).T
+
+
+# ------------------------------------------------------------------------------
+# Shared RF node
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Thevenin:
+    """Source, port and idle switch bank seen from the RF node, at f_m = m f_LO + f_IF."""
+    transfer: np.ndarray      # T_m, node voltage over the source EMF, m = -order .. order
+    impedance: np.ndarray     # ohm, Z_m
+
+    @property
+    def order(self):
+        return (len(self.transfer) - 1) // 2
+
+
+def thevenin(upper, lower):
+    """T and Z for m = -order .. order from node voltages at m f_LO + f_IF and m f_LO - f_IF.
+
+    upper holds m = 0 .. order and lower m = 1 .. order, each as (T, Z) rows.
+    A negative m is the conjugate of the point at |m| f_LO - f_IF."""
+    upper, lower = np.asarray(upper, complex), np.asarray(lower, complex)
+    if upper.ndim != 2 or upper.shape[0] != 2 or lower.shape != (2, upper.shape[1] - 1):
+        raise ModelError("the RF node's view needs T and Z at order + 1 upper and order lower points")
+    if not np.all(np.isfinite(upper)) or not np.all(np.isfinite(lower)):
+        raise ModelError("the RF node's view is not finite")
+    if upper.shape[1] < max(HARMONICS) + 1:
+        raise ModelError(f"the RF node's view stops below harmonic {max(HARMONICS)}")
+    joined = np.concatenate([np.conj(lower[:, ::-1]), upper], axis=1)
+    return Thevenin(joined[0], joined[1])
+
+
+def spectrum(waves, periods):
+    """Fourier coefficient p of each wave (whole periods) sits at index p * periods."""
+    return np.fft.fft(waves, axis=-1) / waves.shape[-1]
+
+
+def rf_node_coefficients(waves, periods, port, harmonics=HARMONICS):
+    """Path coefficients with every switch fed from one RF node behind the port.
+
+    At f_m = m f_LO + f_IF the node obeys V_m = T_m E_m - Z_m sum_k I_k,m,
+    where T and Z are the Thevenin transfer and impedance of the source, port
+    and idle switch bank, and switch k passes I_k,m = sum_p g_k,m-p V_p into
+    its TIA's virtual ground. A tone at n f_LO + f_IF with unit EMF leaves
+    I_k,0 = sum_m g_k,-m V_m at the IF, whose conjugate stands in for c_k,n.
+    With T = 1 and Z = 0 this is c_k,n itself."""
+    if port is None:
+        return fourier(waves, harmonics)
+    order = port.order
+    if max(harmonics) > order:
+        raise ModelError(f"the port holds harmonics up to {order}, not {max(harmonics)}")
+    steps = waves.shape[-1]
+    lines = spectrum(waves, periods)
+    index = np.arange(-order, order + 1)
+    total = lines.sum(axis=0)[((index[:, None] - index[None, :]) * periods) % steps]
+    system = np.eye(len(index)) + port.impedance[:, None] * total
+    drive = np.zeros((len(index), len(harmonics)), complex)
+    for column, n in enumerate(harmonics):
+        drive[order + n, column] = port.transfer[order + n]
+    node = np.linalg.solve(system, drive)
+    return np.conj(lines[:, (-index * periods) % steps] @ node)
 
 
 def settling_error(waves, periods):

@@ -33,4 +33,32 @@ vs5      s5       ref      0
 vs6      s6       ref      0
 vs7      s7       ref      0
 
+* ------------------------------------------------------------------------------
+* RF node's view
+* ------------------------------------------------------------------------------
+* The tones bench's source (50 ohm, 100 pF DC block), the port and an idle
+* bank, twice: copy a is driven by the EMF with its RF node open, so v(rfa)
+* is T; copy b has its EMF shorted and takes 1 A at the RF node, so v(rfb)
+* is Z. The copies sit after the swept bank, so its mismatch draws stay.
+* 1 Gohm holds the DC-blocked nodes at VCM.
+vdd      vdd      0        {vdd}
+
+vemfa    emfa     ref      dc 0 ac 1
+rsrca    emfa     srca     50
+cblocka  srca     pada     100p
+xporta   pada     rfa      vdd 0                          rx_rfport
+xidlea   rfa 0 0 0 0 0 0 0 0
++        ref ref ref ref ref ref ref ref 0                rx_switches
+rpada    pada     ref      1g
+rrfa     rfa      ref      1g
+
+rsrcb    ref      srcb     50
+cblockb  srcb     padb     100p
+xportb   padb     rfb      vdd 0                          rx_rfport
+xidleb   rfb 0 0 0 0 0 0 0 0
++        ref ref ref ref ref ref ref ref 0                rx_switches
+irf      0        rfb      dc 0 ac 1
+rpadb    padb     ref      1g
+rrfb     rfb      ref      1g
+
 .end

@@ -86,6 +86,22 @@ def write_results(folder, blocks):
         write_table(folder / name, "frequency", names, columns)
     lines = ["v(vcm) = 4.50e-01"] + [f"v({node}) = 4.51e-01" for node in runs.OUTPUT_NODES]
     (folder / runs.OPERATING_POINT).write_text("\n".join(lines) + "\n")
+    write_port(folder, blocks.port)
+
+
+def write_port(folder, port=None):
+    """The RF node's view as the switch circuit's AC sweeps write it; an ideal source by default."""
+    order = runs.ORDER
+    if port is None:
+        port = hr.Thevenin(np.ones(2 * order + 1, complex), np.zeros(2 * order + 1, complex))
+    for name, first, side in ((runs.PORT[0], runs.IF_HZ, slice(order, None)),
+                              (runs.PORT[1], runs.LO_HZ - runs.IF_HZ, slice(order - 1, None, -1))):
+        transfer, impedance = port.transfer[side], port.impedance[side]
+        if first != runs.IF_HZ:
+            transfer, impedance = np.conj(transfer), np.conj(impedance)
+        frequency = first + runs.LO_HZ * np.arange(len(transfer))
+        columns = [frequency, transfer.real, transfer.imag, impedance.real, impedance.imag]
+        write_table(folder / name, "frequency", ["v(rfa)", "v(rfa)", "v(rfb)", "v(rfb)"], columns)
 
 
 def run_model(folder):
@@ -321,3 +337,107 @@ def test_deck_fields_all_filled(tmp_path):
     assert ".option seed=2007" in (tmp_path / "model_baseband.sp").read_text()
     runs.write_decks(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "1.8", "")
     assert ".option seed" not in (tmp_path / "model_baseband.sp").read_text()
+
+
+# ------------------------------------------------------------------------------
+# Shared RF node
+# ------------------------------------------------------------------------------
+
+def port_view(transfer, impedance):
+    """A Thevenin view from functions of frequency, over the model's harmonics."""
+    order = runs.ORDER
+    frequency = np.arange(-order, order + 1) * runs.LO_HZ + runs.IF_HZ
+    return hr.Thevenin(np.array([transfer(f) for f in frequency], complex),
+                       np.array([impedance(f) for f in frequency], complex))
+
+
+def path_waves(blocks):
+    volts = hr.gate_samples(blocks.time, blocks.gates, runs.WINDOW_S, PERIOD, runs.PERIODS)
+    return hr.path_conductance(volts, blocks.sweep, blocks.conductance)
+
+
+def test_ideal_source_leaves_the_coefficients():
+    waves = path_waves(make_blocks(delay=[0, 3e-12, 0, 0, -2e-12, 0, 0, 0]))
+    ideal = port_view(lambda f: 1, lambda f: 0)
+    found = hr.rf_node_coefficients(waves, runs.PERIODS, ideal)
+    assert np.allclose(found, hr.fourier(waves), rtol=1e-9, atol=1e-12)
+
+
+def test_weak_ripple_sees_the_divider():
+    # g(t) = g0 + 2 g1 cos(n w t + phi) on one path, for n = 1, 3 and 5 at once.
+    # To first order in g1 the tone drives V_n = T_n / (1 + g0 Z_n), the ripple
+    # brings it down to the IF, and the IF current divides again by 1 + g0 Z_0:
+    # c_n = conj(g1 exp(-j phi) T_n / ((1 + g0 Z_n) (1 + g0 Z_0))). Z and T differ
+    # at every harmonic and between the two signs of m, so an index or sign slip shows.
+    g0, g1 = 0.02, 1e-7
+    phases = {1: 0.3, 3: -1.1, 5: 2.0}
+    angle = 2 * math.pi * np.arange(hr.SAMPLES * runs.PERIODS) / hr.SAMPLES
+    waves = np.zeros((8, len(angle)))
+    waves[3] = g0 + sum(2 * g1 * np.cos(n * angle + phi) for n, phi in phases.items())
+
+    def impedance(f):
+        return 70 / (1 + 2j * math.pi * f * 70 * 0.5e-12) + 20j * f / 1e9
+
+    def transfer(f):
+        return 1 / (1 + 2j * math.pi * f * 50 * 0.5e-12)
+
+    found = hr.rf_node_coefficients(waves, runs.PERIODS, port_view(transfer, impedance))
+    for column, n in enumerate(hr.HARMONICS):
+        f = n * runs.LO_HZ + runs.IF_HZ
+        divider = (1 + g0 * impedance(f)) * (1 + g0 * impedance(runs.IF_HZ))
+        expected = np.conj(g1 * np.exp(-1j * phases[n]) * transfer(f) / divider)
+        assert found[3, column] == pytest.approx(expected, rel=1e-4)
+    assert np.abs(np.delete(found, 3, axis=0)).max() == 0
+
+
+def test_source_resistance_divides_each_pulse():
+    # non-overlapping pulses under a resistive source: each path conducts alone,
+    # so g becomes g / (1 + g R), a factor 1 / (1 + 0.05 x 70) = 0.2222
+    waves = path_waves(make_blocks())
+    found = hr.rf_node_coefficients(waves, runs.PERIODS, port_view(lambda f: 1, lambda f: 70))
+    ratio = np.abs(found[:, 0]) / np.abs(hr.fourier(waves)[:, 0])
+    assert ratio == pytest.approx(np.full(8, 1 / (1 + G_ON * 70)), rel=2e-3)
+
+
+def test_rf_node_view_is_read_with_its_signs(tmp_path):
+    # a one-path fixture read back through the files gives the same as the view itself
+    view = port_view(lambda f: 0.5 - 0.2j * f / 1e9, lambda f: 60 + 30j * f / 1e9)
+    write_results(tmp_path, make_blocks())
+    write_port(tmp_path, view)
+    read = runs.read_blocks(tmp_path).port
+    assert np.allclose(read.transfer, view.transfer) and np.allclose(read.impedance, view.impedance)
+
+
+def test_rf_node_moves_the_rejection(tmp_path):
+    # with a late falling edge, a 70 ohm source changes the rejection against the
+    # ideal source, and the ideal source's figure stays the hand figure
+    blocks = make_blocks(fall=[10e-12, 0, 0, 0, 0, 0, 0, 0])
+    blocks.port = port_view(lambda f: 1 / (1 + 2j * math.pi * f * 20e-12), lambda f: 70)
+    figures = bench.evaluate(blocks)
+    expected = db(A1 / (2 * 10e-12 / PERIOD))
+    assert figures["hr3_ideal_source_db"] == pytest.approx(expected, abs=0.5)
+    assert abs(figures["hr3_db"] - figures["hr3_ideal_source_db"]) > 0.01
+
+
+@pytest.mark.parametrize("damage", [
+    lambda path: path.unlink(),
+    garble_value,
+    cut_rows,
+    lambda path: path.write_text(path.read_text().replace("v(rfb)", "v(rfc)")),
+])
+def test_damaged_rf_node_view_fails(tmp_path, damage):
+    write_results(tmp_path, make_blocks())
+    damage(tmp_path / runs.PORT[1])
+    done = run_model(tmp_path)
+    assert done.returncode != 0
+    assert "=" not in done.stdout
+    assert "model:" in done.stderr
+
+
+def test_rf_node_view_too_short_fails():
+    with pytest.raises(ModelError):
+        hr.thevenin(np.ones((2, 4)), np.ones((2, 3)))
+    with pytest.raises(ModelError):
+        hr.thevenin(np.ones((2, 10)), np.ones((2, 8)))
+    with pytest.raises(ModelError):
+        hr.thevenin(np.full((2, 10), np.nan), np.ones((2, 9)))
