@@ -42,19 +42,27 @@ def evaluate(blocks, table=None):
     if not settling < SETTLE_LIMIT:
         raise ModelError(f"the LO is still settling: path coefficients move by {settling:.2e} "
                          f"of the fundamental from one period to the next")
-    coefficients = hr.rf_node_coefficients(waves, runs.PERIODS, blocks.port)
+    branch = blocks.branch
+    coefficients = hr.rf_node_coefficients(waves, runs.PERIODS, blocks.port, branch)
     if np.abs(coefficients[:, 0]).min() == 0:
         raise ModelError("a path has no fundamental")
-    drivers = hr.rf_node_coefficients(hr.path_conductance(volts, blocks.sweep, hr.ideal_switches(blocks.conductance)),
-                                      runs.PERIODS, blocks.port)
-    switches = hr.rf_node_coefficients(hr.path_conductance(hr.ideal_gates(volts), blocks.sweep, blocks.conductance),
-                                       runs.PERIODS, blocks.port)
     source = hr.fourier(waves)
+
+    # Parts held ideal give every TIA the mean input impedance, so that the
+    # TIA part alone carries their differences.
+    even = None if branch is None else np.full(hr.TIAS, np.mean(branch))
+    lone = hr.rf_node_coefficients(waves, runs.PERIODS, blocks.port, even)
+    drivers = hr.rf_node_coefficients(hr.path_conductance(volts, blocks.sweep, hr.ideal_switches(blocks.conductance)),
+                                      runs.PERIODS, blocks.port, even)
+    switches = hr.rf_node_coefficients(hr.path_conductance(hr.ideal_gates(volts), blocks.sweep, blocks.conductance),
+                                       runs.PERIODS, blocks.port, even)
+    ideal_waves = hr.path_conductance(hr.ideal_gates(volts), blocks.sweep, hr.ideal_switches(blocks.conductance))
+    ideal_lo = hr.rf_node_coefficients(ideal_waves, runs.PERIODS, blocks.port, even)
+    loaded_lo = hr.rf_node_coefficients(ideal_waves, runs.PERIODS, blocks.port, branch)
 
     transimpedance = blocks.transimpedance
     if not np.all(np.isfinite(transimpedance)) or np.abs(np.diag(transimpedance)).min() == 0:
         raise ModelError("a TIA has no transimpedance")
-    ideal_lo = hr.ideal_coefficients(coefficients)
     ideal_tia = hr.ideal_transimpedance(transimpedance)
 
     figures, parts, weights = {}, {}, {}
@@ -65,10 +73,10 @@ def evaluate(blocks, table=None):
         parts[output] = {
             "": rejections(coefficients, measured, transimpedance),
             "ideal_source": rejections(source, measured, transimpedance),
-            "lo": rejections(coefficients, ideal, ideal_tia),
+            "lo": rejections(lone, ideal, ideal_tia),
             "pg": rejections(drivers, ideal, ideal_tia),
             "sw": rejections(switches, ideal, ideal_tia),
-            "tia": rejections(ideal_lo, ideal, transimpedance),
+            "tia": rejections(loaded_lo, ideal, transimpedance),
             "sum": rejections(ideal_lo, measured, ideal_tia)}
 
     # rejection, worse of I and Q

@@ -61,6 +61,7 @@ class Blocks:
     transimpedance: np.ndarray  # ohm, TIA j output per unit current into pair m, TIAS x TIAS
     outputs: dict               # "I", "Q": summer output per unit current into pair m
     port: object = None         # harmonics.Thevenin of the RF node; None for an ideal source
+    branch: object = None       # ohm, each pair's differential input impedance at the IF
 
 
 # ------------------------------------------------------------------------------
@@ -216,15 +217,18 @@ def read_blocks(folder):
     read_operating_point(folder / OPERATING_POINT)
     transimpedance = np.zeros((TIAS, TIAS), complex)
     outputs = {"I": np.zeros(TIAS, complex), "Q": np.zeros(TIAS, complex)}
+    branch = np.zeros(TIAS, complex)
     for pair, name in enumerate(BASEBAND):
         frequency, values = read_table(folder / name, "frequency",
-                                       ["t0", "t1", "t2", "t3", "vi", "vq"], complex_values=True)
+                                       ["t0", "t1", "t2", "t3", "vi", "vq", "z0", "z1", "z2", "z3"],
+                                       complex_values=True)
         if len(frequency) != 1 or not math.isclose(frequency[0], IF_HZ, rel_tol=1e-6):
             raise ModelError(f"{name}: one point at {IF_HZ:g} Hz expected")
         transimpedance[:, pair] = values[:TIAS, 0]
-        outputs["I"][pair], outputs["Q"][pair] = values[TIAS:, 0]
+        outputs["I"][pair], outputs["Q"][pair] = values[TIAS:TIAS + 2, 0]
+        branch[pair] = values[TIAS + 2 + pair, 0]
 
-    return Blocks(time, gates, sweep, currents / SWEEP_V, transimpedance, outputs, read_port(folder))
+    return Blocks(time, gates, sweep, currents / SWEEP_V, transimpedance, outputs, read_port(folder), branch)
 
 
 def read_port(folder):

@@ -76,8 +76,10 @@ source @baseband@
 op
 print v(vcm) v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n) v(ioutp) v(ioutn) v(qoutp) v(qoutn) > model_op.txt
 
-* TIA and summer responses, one branch pair driven at a time
+* TIA and summer responses, one branch pair driven at a time, and the pair's
+* own input impedance
 save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
+save v(bb0) v(bb1) v(bb2) v(bb3) v(bb4) v(bb5) v(bb6) v(bb7)
 foreach pair 0 1 2 3
   alter ipair$pair acmag=0.5
   ac lin 1 @if_hz@ @if_hz@
@@ -87,7 +89,11 @@ foreach pair 0 1 2 3
   let t3 = v(t3p) - v(t3n)
   let vi = v(ioutp) - v(ioutn)
   let vq = v(qoutp) - v(qoutn)
-  wrdata model_baseband{$pair}.txt t0 t1 t2 t3 vi vq
+  let z0 = v(bb0) - v(bb4)
+  let z1 = v(bb1) - v(bb5)
+  let z2 = v(bb2) - v(bb6)
+  let z3 = v(bb3) - v(bb7)
+  wrdata model_baseband{$pair}.txt t0 t1 t2 t3 vi vq z0 z1 z2 z3
   alter ipair$pair acmag=0
 end
 .endc

@@ -87,30 +87,47 @@ def spectrum(waves, periods):
     return np.fft.fft(waves, axis=-1) / waves.shape[-1]
 
 
-def rf_node_coefficients(waves, periods, port, harmonics=HARMONICS):
+def rf_node_coefficients(waves, periods, port, branch=None, harmonics=HARMONICS):
     """Path coefficients with every switch fed from one RF node behind the port.
 
     At f_m = m f_LO + f_IF the node obeys V_m = T_m E_m - Z_m sum_k I_k,m,
     where T and Z are the Thevenin transfer and impedance of the source, port
-    and idle switch bank, and switch k passes I_k,m = sum_p g_k,m-p V_p into
-    its TIA's virtual ground. A tone at n f_LO + f_IF with unit EMF leaves
-    I_k,0 = sum_m g_k,-m V_m at the IF, whose conjugate stands in for c_k,n.
-    With T = 1 and Z = 0 this is c_k,n itself."""
-    if port is None:
+    and idle switch bank. Switch k passes I_k,m = sum_p g_k,m-p (V_p - U_k,p)
+    into its TIA input, which sits at U_k,0 = z_k I_k,0 at the IF (z_k is its
+    pair's input impedance, branch[k mod 4]) and at ground at the LO harmonics.
+    A tone at n f_LO + f_IF with unit EMF leaves I_k,0 at the IF, whose
+    conjugate stands in for c_k,n. With T = 1, Z = 0 and z = 0 this is c_k,n."""
+    if port is None and branch is None:
         return fourier(waves, harmonics)
+    if port is None:
+        size = 2 * max(harmonics) + 1
+        port = Thevenin(np.ones(size, complex), np.zeros(size, complex))
     order = port.order
     if max(harmonics) > order:
         raise ModelError(f"the port holds harmonics up to {order}, not {max(harmonics)}")
+    branch = np.zeros(TIAS) if branch is None else np.asarray(branch, complex)
+    if branch.shape != (TIAS,) or not np.all(np.isfinite(branch)):
+        raise ModelError("the TIA input impedances are not one finite value a pair")
     steps = waves.shape[-1]
     lines = spectrum(waves, periods)
     index = np.arange(-order, order + 1)
-    total = lines.sum(axis=0)[((index[:, None] - index[None, :]) * periods) % steps]
+    toeplitz = ((index[:, None] - index[None, :]) * periods) % steps
+
+    # each path from the RF node into its loaded TIA input
+    paths = []
+    for k in range(PATHS):
+        conductance = lines[k][toeplitz]
+        load = branch[k % TIAS]
+        paths.append(conductance - load * np.outer(conductance[:, order], conductance[order])
+                     / (1 + load * conductance[order, order]))
+    total = np.sum(paths, axis=0)
+
     system = np.eye(len(index)) + port.impedance[:, None] * total
     drive = np.zeros((len(index), len(harmonics)), complex)
     for column, n in enumerate(harmonics):
         drive[order + n, column] = port.transfer[order + n]
     node = np.linalg.solve(system, drive)
-    return np.conj(lines[:, (-index * periods) % steps] @ node)
+    return np.conj(np.array([path[order] @ node for path in paths]))
 
 
 def settling_error(waves, periods):
@@ -165,13 +182,6 @@ def rejection_db(lo, harmonic):
 # ------------------------------------------------------------------------------
 # Parts held ideal, to rank the blocks
 # ------------------------------------------------------------------------------
-
-def ideal_coefficients(coefficients):
-    """Every path given the mean waveform, delayed by k T / 8."""
-    shift = np.exp(-1j * math.pi / 4 * np.outer(np.arange(PATHS), HARMONICS))
-    mean = np.mean(coefficients / shift, axis=0)
-    return shift * mean
-
 
 def ideal_gates(volts):
     """Every gate given the mean waveform, delayed by k T / 8 (grid of whole periods)."""

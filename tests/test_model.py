@@ -79,10 +79,13 @@ def write_results(folder, blocks):
     write_table(folder / runs.GATES, "time", names, [blocks.time, *blocks.gates])
     names = [f"i(vs{k})" for k in range(8)]
     write_table(folder / runs.SWITCHES, "v-sweep", names, [blocks.sweep, *(blocks.conductance * runs.SWEEP_V)])
+    branch = np.zeros(4) if blocks.branch is None else blocks.branch
     for pair, name in enumerate(runs.BASEBAND):
-        values = [*blocks.transimpedance[:, pair], blocks.outputs["I"][pair], blocks.outputs["Q"][pair]]
+        inputs = np.zeros(4, complex)
+        inputs[pair] = branch[pair]
+        values = [*blocks.transimpedance[:, pair], blocks.outputs["I"][pair], blocks.outputs["Q"][pair], *inputs]
         columns = [[runs.IF_HZ]] + [[part] for value in values for part in (value.real, value.imag)]
-        names = [name for name in ["t0", "t1", "t2", "t3", "vi", "vq"] for _ in range(2)]
+        names = [name for name in ["t0", "t1", "t2", "t3", "vi", "vq", "z0", "z1", "z2", "z3"] for _ in range(2)]
         write_table(folder / name, "frequency", names, columns)
     lines = ["v(vcm) = 4.50e-01"] + [f"v({node}) = 4.51e-01" for node in runs.OUTPUT_NODES]
     (folder / runs.OPERATING_POINT).write_text("\n".join(lines) + "\n")
@@ -441,3 +444,45 @@ def test_rf_node_view_too_short_fails():
         hr.thevenin(np.ones((2, 10)), np.ones((2, 8)))
     with pytest.raises(ModelError):
         hr.thevenin(np.full((2, 10), np.nan), np.ones((2, 9)))
+
+
+# ------------------------------------------------------------------------------
+# TIA input impedance
+# ------------------------------------------------------------------------------
+
+def test_branch_impedance_divides_each_path():
+    # a path alone under an ideal source: I_0 = g_-n - g_0 z I_0, so every
+    # coefficient divides by 1 + g_0 z, with g_0 = G_ON / 8 and z its own pair's
+    waves = path_waves(make_blocks())
+    branch = np.array([10.0, 20.0, 30.0, 40.0])
+    found = hr.rf_node_coefficients(waves, runs.PERIODS, None, branch)
+    expected = 1 / (1 + G_ON / 8 * np.tile(branch, 2))
+    assert np.abs(found[:, 0] / hr.fourier(waves)[:, 0]) == pytest.approx(expected, rel=2e-3)
+    assert np.abs(found[:, 2] / hr.fourier(waves)[:, 2]) == pytest.approx(expected, rel=2e-3)
+
+
+def test_one_pair_with_a_higher_input_impedance():
+    # z1 = 1.616 ohm against 0 takes 1 % off paths 1 and 5 (g_0 z = 0.0101), the
+    # same error as TIA 1 one percent low, so HR3 of I reads about 50.9 dB, charged to the TIAs
+    blocks = make_blocks()
+    blocks.branch = np.array([0, (1 / 0.99 - 1) / (G_ON / 8), 0, 0], complex)
+    figures = bench.evaluate(blocks)
+    assert figures["hr3_i_db"] == pytest.approx(50.92, abs=0.5)
+    assert figures["hr3_tia_db"] == pytest.approx(50.92, abs=0.5)
+    assert figures["hr3_lo_db"] > 60
+    assert figures["hr3_ideal_source_db"] > 60
+
+
+def test_branch_impedance_is_read_per_pair(tmp_path):
+    blocks = make_blocks()
+    blocks.branch = np.array([19.0 + 13j, 22.3 + 12.8j, 19.1 + 13j, 22.2 + 12.7j])
+    write_results(tmp_path, blocks)
+    assert runs.read_blocks(tmp_path).branch == pytest.approx(blocks.branch)
+
+
+def test_branch_impedance_must_be_finite():
+    waves = path_waves(make_blocks())
+    with pytest.raises(ModelError):
+        hr.rf_node_coefficients(waves, runs.PERIODS, None, [1.0, np.nan, 1.0, 1.0])
+    with pytest.raises(ModelError):
+        hr.rf_node_coefficients(waves, runs.PERIODS, None, [1.0, 1.0])
