@@ -4,8 +4,10 @@
 # The baseband outputs follow Ershadi, dissertation, section 2.4.2: I and Q
 # are weighted sums of the path signals (equations 2.10 and 2.11), so each
 # effective LO is the same weighted sum of the path LOs (2.13, 2.14). Here a
-# path LO is its switch conductance over time, and each weight is the path's
-# TIA transimpedance through the summer input that takes it, both complex.
+# path LO is the IF current that its switch passes for a tone at the harmonic,
+# from its conductance over time, the RF node that all switches share and its
+# TIA's input impedance. Each weight is the path's TIA transimpedance through
+# the summer input that takes it, both complex.
 
 import math
 from dataclasses import dataclass
@@ -114,6 +116,8 @@ def rf_node_coefficients(waves, periods, port, branch=None, harmonics=HARMONICS)
     toeplitz = ((index[:, None] - index[None, :]) * periods) % steps
 
     # each path from the RF node into its loaded TIA input
+    # The load sits at the IF alone, so a rank-one update stands in for
+    # (1 + G z)^-1 G and keeps a mismatch sample's evaluation short.
     paths = []
     for k in range(PATHS):
         conductance = lines[k][toeplitz]
