@@ -1,0 +1,103 @@
+# Harmonic rejection on transistors
+
+The hr_tones bench runs the whole receiver at tt with one tone at 3 LO + 4 MHz or 5 LO + 4 MHz, and prints the conversion gain of I and Q against the incident wave Vs / 2 from a phasor fit at 4 MHz over 0.05 to 0.3 us. Its source, DC block, clock and controls are those of tones. The harmonic is a deck parameter set by each row's `at = {harmonic = ...}`, so signoff runs the two tones side by side as runs of their own. The rejection is the fundamental's gain in tones less the harmonic's gain in hr_tones, taken for I and for Q, and the goals hold the worse of the two. Benches share no results, so the rejection is a formula of rows at tt (cg_tt, cg_q_tt and the four hr*_cg_* rows) rather than a figure of one bench.
+
+## 1. Bench settings
+
+Two settings differ from tones, for the reasons below.
+
+| Setting | tones | hr_tones | Reason |
+|---|---|---|---|
+| EMF | 20 mV | 100 mV | The harmonic reaches the outputs 45 to 55 dB below the fundamental. Two runs at +100 mV and -100 mV left 0.004 to 0.06 mV at 4 MHz in their sum, which is simulator residue and no signal, so at 20 mV it would be up to a sixth of the harmonic's output. |
+| Largest time step | 20 ps | 5 ps | Section 3 |
+
+At 100 mV the receiver makes a 12 MHz product (the tone's third harmonic through the ninth LO harmonic) of 0.4 mV against 3.8 mV at 4 MHz at the third harmonic. It falls on exactly three periods of the 250 ns window, so the 4 MHz fit does not see it. The two signs gave the same gain within 0.03 dB at the third harmonic and 0.43 dB at the fifth, both on 20 ps runs.
+
+Each run took 14 to 15 minutes of wall time on this machine with one ngspice thread (the fifth harmonic is the longer), against 6.2 CPU-minutes at 20 ps.
+
+## 2. Results at tt
+
+The figures below are from `signoff sim` of the bench at 5 ps and 100 mV (a private copy of the deck with the step and EMF as parameters, on the netlists of commit 6f08ea7: switch bank and TIAs from their extracted layouts, the other blocks from their schematics). The fundamental is tones at tt from the clean-clone CI run of commit 1ff4153 (cg_db 23.87 dB, iq_gain_db -0.02 dB), on the same circuits and benches as this branch.
+
+| Output | Gain of the third harmonic | HR3 | Gain of the fifth harmonic | HR5 |
+|---|---|---|---|---|
+| I | -23.50 dB | 47.37 dB | -29.63 dB | 53.50 dB |
+| Q | -26.64 dB | 50.49 dB | -28.96 dB | 52.81 dB |
+
+The worse of I and Q is 47.4 dB for HR3 and 52.8 dB for HR5, both above the 40 dB goal.
+
+## 3. The time step
+
+The first runs of hr_tones used tones' 20 ps. They read HR3 46.5 and 50.7 dB (I and Q) and HR5 53.5 and 52.8 dB at 20 mV, and at 100 mV the fifth harmonic's I gain moved by 1.9 dB. To find the cause, the phase generator, port and switch bank were run on their own with every baseband node held at VCM by a 0 V source, three tones at once (LO + 4 MHz, 3 LO + 8 MHz and 5 LO + 12 MHz), and each path's current read at its IF after a one-period average. With the model's summer weights this gives the rejection of the switching alone. The table below compares it with the model's equations on the same netlists.
+
+| Run | RF source | Largest step | HR3 I | HR3 Q | HR5 I | HR5 Q |
+|---|---|---|---|---|---|---|
+| Transistors | ideal, at the switch node | 20 ps | 46.78 dB | 59.68 dB | 50.99 dB | 52.18 dB |
+| Transistors | ideal, at the switch node | 10 ps | 53.72 dB | 53.89 dB | 52.65 dB | 51.29 dB |
+| Transistors | ideal, at the switch node | 5 ps | 49.70 dB | 56.81 dB | 54.45 dB | 53.45 dB |
+| Model, ideal source | | | 49.59 dB | 56.77 dB | 54.73 dB | 53.30 dB |
+| Transistors | 50 ohm, DC block and port | 20 ps | 45.60 dB | 54.30 dB | 55.02 dB | 51.92 dB |
+| Transistors | 50 ohm, DC block and port | 5 ps | 50.23 dB | 57.46 dB | 55.15 dB | 56.78 dB |
+| Model, RF node (section 4) | | | 50.89 dB | 56.31 dB | 56.71 dB | 56.47 dB |
+
+At 10 and 20 ps the path currents at the harmonics came out up to 3 % apart from path to path, and the rejection moved by up to 4 dB in either direction. At 5 ps the transistors agree with the model's quasi-static switch within 0.3 dB, which the model's own gate runs (8 ps, checked against 2 ps) support. A 2.5 ps run of the whole receiver, which would show that 5 ps has converged there too, was not made. The first whole-receiver figures at 20 ps, 3 dB below the model, were therefore partly a time-step error.
+
+## 4. What the model left out
+
+With the bench at 5 ps, the model of commit df5820c still read 2 to 6 dB more rejection than the transistors. Two mechanisms were missing, and both are now in `model/harmonics.py` (`rf_node_coefficients`). Each path's current is
+
+    I_k,m = sum_p g_k,m-p (V_p - U_k,p)
+    V_m   = T_m E_m - Z_m sum_k I_k,m
+    U_k,0 = z_(k mod 4) I_k,0
+
+at f_m = m f_LO + f_IF, with m from -128 to 128. The first line is the quasi-static switch. The second makes the RF node one node for all eight switches, behind the Thevenin view (T, Z) of the 50 ohm source, the 100 pF DC block, the port and the idle switch bank. The third puts each TIA input at its pair's own differential input impedance z at the IF. The conjugate of I_k,0 for a tone at n f_LO + f_IF with unit EMF replaces the path coefficient c_k,n. With T = 1, Z = 0 and z = 0 the equations give c_k,n again.
+
+The parameters come from block runs at the same corner and sample. The switch circuit of `model/switches.sp` holds two more copies of source, port and idle bank, whose AC runs give T and Z at 4 MHz and at every LO harmonic plus and minus 4 MHz. The baseband runs of `model/blocks.sp` also write each driven pair's differential input voltage, which is z. Harmonic 128 (40 GHz) was chosen because 128, 192 and 256 agreed within 0.03 dB on a lumped view of the port, while 48, 64 and 96 differed by up to 0.4 dB. The parts held ideal give every TIA the mean input impedance, so the input impedances' differences are charged to hr*_tia_db.
+
+The table below gives the model at tt, nominal, before and after, against hr_tones (section 2).
+
+| Model | Commit | HR3 I | HR3 Q | HR5 I | HR5 Q | hr3_db | hr5_db |
+|---|---|---|---|---|---|---|---|
+| Gate waveform through the switch, ideal source | df5820c | 49.59 dB | 56.77 dB | 54.73 dB | 53.30 dB | 49.59 dB | 53.30 dB |
+| With the shared RF node | df96272 | 50.89 dB | 56.31 dB | 56.71 dB | 56.47 dB | 50.89 dB | 56.47 dB |
+| With the RF node and the TIA input impedances | 0e6b4d5 | 47.48 dB | 50.49 dB | 53.91 dB | 52.08 dB | 47.48 dB | 52.08 dB |
+| hr_tones | | 47.37 dB | 50.49 dB | 53.50 dB | 52.81 dB | 47.37 dB | 52.81 dB |
+
+The model now lies within 0.1 dB of the transistors on HR3 and 0.7 dB on HR5. Its per-part split at tt reads hr3_tia_db 51.8 dB (59.0 dB before), hr3_lo_db 58.2 dB and hr3_sum_db 62.9 dB. The model prints the old equation's figures as hr3_ideal_source_db and hr5_ideal_source_db.
+
+### 4.1 TIA input impedance
+
+TIAs 1 and 3 each drive two summer inputs of weight w (24 unit resistors), and TIAs 0 and 2 one input of weight 1 (17), so TIAs 1 and 3 have less loop gain at 4 MHz. Their pairs' input impedance at the IF is 22.3 + 12.8j ohm, against 18.95 + 13.0j ohm for pairs 0 and 2 (gain part, tt). A switch passes g (V_RF - U), so the paths into TIAs 1 and 3 carry about 0.4 % less current, while the summer weights assume equal currents. The receiver shows it directly. With the third harmonic, the differential voltage at the TIA inputs at 4 MHz was 101.5 mV per volt of incident wave on pairs 1 and 3 and 90.2 mV on pairs 0 and 2, while the four TIA outputs agreed within 0.7 %. The model's transimpedance runs inject current into the TIA inputs, so they do not see this, and the old equation took every TIA input as a virtual ground.
+
+### 4.2 Shared RF node
+
+The RF node's view moves HR5 of Q by 3 dB, as the transistors do (53.45 to 56.78 dB between the two 5 ps runs of section 3, 53.30 to 56.47 dB in the model). The real part of its Thevenin impedance falls from 69 ohm at the LO to 6 ohm at 20 GHz, because the pad, the ESD diodes and the idle switches' junctions and overlaps hold about 0.45 pF at the switch side.
+
+## 5. Candidates tried
+
+Each candidate was tried in the model's equations at tt against hr_tones, some of them also on transistors. The table below lists them.
+
+| Candidate | Test | HR3 I, HR3 Q, HR5 I, HR5 Q | Kept |
+|---|---|---|---|
+| Time step of the whole-receiver run | Switching alone at 20, 10 and 5 ps (section 3) | 46.8 to 53.7 dB at 10 and 20 ps, 49.70, 56.81, 54.45, 53.45 dB at 5 ps | Bench at 5 ps |
+| Source and port resistance, g / (1 + g R_th), 70 ohm | Equations, lumped | 49.45, 57.12, 54.39, 53.85 dB | No, 0.1 dB on HR3 |
+| Shared RF node with pad and switch capacitance | Equations, lumped (0.4 pF pad, 0.2 pF switch side) | 50.61, 56.60, 56.29, 55.42 dB | As the measured view |
+| Shared RF node, measured view | Equations, and switching alone on transistors with the port (50.23, 57.46, 55.15, 56.78 dB) | 50.89, 56.31, 56.71, 56.47 dB | Yes |
+| C0 at the LO harmonics and one mean TIA input impedance | Equations | 50.86, 56.22, 55.89, 56.84 dB | No, under 0.9 dB |
+| Summers' response at the IF | TIA outputs of the receiver through the model's summer weights: I -23.41 dB and Q -26.82 dB against -23.50 and -26.64 dB at the outputs | | No, the summers act as modelled |
+| Equal linear TIAs with C0 | Switching with ideal TIAs on transistors (54.12, 67.98, 61.83, 73.73 dB) against the equations (55.03, 66.97, 60.38, 61.95 dB) | | Shows that equal TIAs leave little |
+| Each pair's own TIA input impedance at the IF | Equations | 47.48, 50.49, 53.91, 52.08 dB | Yes |
+| Fold of other harmonics | The equations keep LO harmonics up to 128 in the RF node and the tone's products fall away from 4 MHz (section 1) | | Held in the RF node |
+
+## 6. Mismatch
+
+The model bench was run at ss_cold with 30 samples after the change (`signoff sim signoff/rx.toml model --corner ss_cold --samples 30`, commit 0e6b4d5, switch bank and TIAs extracted). The samples use the same seeds as before, and the old equation's figures (hr3_ideal_source_db, hr5_ideal_source_db) repeat the previous results. The table below gives the mean less three sigma.
+
+| Figure | Before (old equation) | After |
+|---|---|---|
+| HR3 | 35.4 dB | 34.2 dB |
+| HR5 | 34.7 dB | 37.7 dB |
+| HR3, TIA part alone | | 38.9 dB |
+| HR3, LO part alone | | 38.4 dB |
+
+Both stay above the 30 dB limit of rows hr3 and hr5. HR3 falls by 1.2 dB because the TIA input impedances now take part, and HR5 rises by 3.0 dB because the shared RF node evens out the paths at the fifth harmonic, as it does on transistors at tt. ngspice took 9.2 CPU-seconds a sample on average (6.9 to 10.4). The block deck of one run at tt took 14.7 CPU-seconds against 14.0 before, for the two AC sweeps and the larger switch circuit, and the equations, Python start included, take under 1 s a sample.
