@@ -50,9 +50,9 @@ cblock  src rfin 100p
 .include rx_dut.inc
 
 .save v(emf) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
-* 5 ps steps, not tones' 20 ps: at 10 and 20 ps the path currents at the
-* harmonic came out up to 3 % apart from path to path, which moved HR3 and
-* HR5 by up to 4 dB
+* 5 ps steps, not tones' 20 ps: at 20 ps the harmonics' gains came out up
+* to 1.9 dB off those at 5 ps, where the switching alone agrees with the
+* model's quasi-static switch within 0.3 dB
 .tran 20p 0.3u 0 5p
 
 .control

@@ -84,6 +84,7 @@ def limit_text(row):
 # TIAs from their folded extraction; every other block is its schematic.
 SOURCES = {
     "tones":      "extracted core",
+    "hr_tones":   "extracted core",
     "iip3":       "extracted core",
     "wake":       "extracted core",
     "idle":       "extracted core",

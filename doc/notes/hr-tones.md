@@ -8,7 +8,7 @@ Two settings differ from tones, for the reasons below.
 
 | Setting | tones | hr_tones | Reason |
 |---|---|---|---|
-| EMF | 20 mV | 100 mV | The harmonic reaches the outputs 45 to 55 dB below the fundamental. Two runs at +100 mV and -100 mV left 0.004 to 0.06 mV at 4 MHz in their sum, which is simulator residue and no signal, so at 20 mV it would be up to a sixth of the harmonic's output. |
+| EMF | 20 mV | 100 mV | The harmonic reaches the outputs 45 to 55 dB below the fundamental. Two runs at +100 mV and -100 mV left 0.004 to 0.06 mV at 4 MHz in their sum, where the tone's linear response cancels, so at 20 mV this residue would be up to a sixth of the harmonic's output. |
 | Largest time step | 20 ps | 5 ps | Section 3 |
 
 At 100 mV the receiver makes a 12 MHz product (the tone's third harmonic through the ninth LO harmonic) of 0.4 mV against 3.8 mV at 4 MHz at the third harmonic. It falls on exactly three periods of the 250 ns window, so the 4 MHz fit does not see it. The two signs gave the same gain within 0.03 dB at the third harmonic and 0.43 dB at the fifth, both on 20 ps runs.
@@ -30,17 +30,26 @@ The worse of I and Q is 47.4 dB for HR3 and 52.8 dB for HR5, both above the 40 d
 
 The first runs of hr_tones used tones' 20 ps. They read HR3 46.5 and 50.7 dB (I and Q) and HR5 53.5 and 52.8 dB at 20 mV, and at 100 mV the fifth harmonic's I gain moved by 1.9 dB. To find the cause, the phase generator, port and switch bank were run on their own with every baseband node held at VCM by a 0 V source, three tones at once (LO + 4 MHz, 3 LO + 8 MHz and 5 LO + 12 MHz), and each path's current read at its IF after a one-period average. With the model's summer weights this gives the rejection of the switching alone. The table below compares it with the model's equations on the same netlists.
 
-| Run | RF source | Largest step | HR3 I | HR3 Q | HR5 I | HR5 Q |
+| Run | RF source | Largest step, output grid | HR3 I | HR3 Q | HR5 I | HR5 Q |
 |---|---|---|---|---|---|---|
-| Transistors | ideal, at the switch node | 20 ps | 46.78 dB | 59.68 dB | 50.99 dB | 52.18 dB |
-| Transistors | ideal, at the switch node | 10 ps | 53.72 dB | 53.89 dB | 52.65 dB | 51.29 dB |
-| Transistors | ideal, at the switch node | 5 ps | 49.70 dB | 56.81 dB | 54.45 dB | 53.45 dB |
+| Transistors | ideal, at the switch node | 20 ps, 20 ps | 46.78 dB | 59.68 dB | 50.99 dB | 52.18 dB |
+| Transistors | ideal, at the switch node | 10 ps, 20 ps | 53.72 dB | 53.89 dB | 52.65 dB | 51.29 dB |
+| Transistors | ideal, at the switch node | 5 ps, 5 ps | 49.70 dB | 56.81 dB | 54.45 dB | 53.45 dB |
 | Model, ideal source | | | 49.59 dB | 56.77 dB | 54.73 dB | 53.30 dB |
-| Transistors | 50 ohm, DC block and port | 20 ps | 45.60 dB | 54.30 dB | 55.02 dB | 51.92 dB |
-| Transistors | 50 ohm, DC block and port | 5 ps | 50.23 dB | 57.46 dB | 55.15 dB | 56.78 dB |
+| Transistors | 50 ohm, DC block and port | 20 ps, 20 ps | 45.60 dB | 54.30 dB | 55.02 dB | 51.92 dB |
+| Transistors | 50 ohm, DC block and port | 5 ps, 5 ps | 50.23 dB | 57.46 dB | 55.15 dB | 56.78 dB |
 | Model, RF node (section 4) | | | 50.89 dB | 56.31 dB | 56.71 dB | 56.47 dB |
 
-At 10 and 20 ps the path currents at the harmonics came out up to 3 % apart from path to path, and the rejection moved by up to 4 dB in either direction. At 5 ps the transistors agree with the model's quasi-static switch within 0.3 dB, which the model's own gate runs (8 ps, checked against 2 ps) support. A 2.5 ps run of the whole receiver, which would show that 5 ps has converged there too, was not made. The first whole-receiver figures at 20 ps, 3 dB below the model, were therefore partly a time-step error.
+At 10 and 20 ps the path currents at the harmonics came out up to 3 % apart from path to path, and the rejection moved by up to 4 dB in either direction. Those runs were read on a 20 ps output grid, which also blurs currents at 1 to 1.6 GHz, so their errors are not all the simulator's. At 5 ps on a 5 ps grid the transistors agree with the model's quasi-static switch within 0.3 dB, which the model's own gate runs (8 ps, checked against 2 ps) support.
+
+On the whole receiver, whose outputs are slow, the step alone moved the harmonics' gains as the table below shows (100 mV, tones' fundamental from section 2).
+
+| Largest step | HR3 I | HR3 Q | HR5 I | HR5 Q |
+|---|---|---|---|---|
+| 20 ps | 46.32 dB | 51.45 dB | 51.62 dB | 52.76 dB |
+| 5 ps | 47.37 dB | 50.49 dB | 53.50 dB | 52.81 dB |
+
+The step accounts for up to 1.9 dB of the first figures, and section 4 for the rest of their difference from the model. A 2.5 ps run of the whole receiver, which would show that 5 ps has converged there too, was not made.
 
 ## 4. What the model left out
 
@@ -79,7 +88,7 @@ Each candidate was tried in the model's equations at tt against hr_tones, some o
 
 | Candidate | Test | HR3 I, HR3 Q, HR5 I, HR5 Q | Kept |
 |---|---|---|---|
-| Time step of the whole-receiver run | Switching alone at 20, 10 and 5 ps (section 3) | 46.8 to 53.7 dB at 10 and 20 ps, 49.70, 56.81, 54.45, 53.45 dB at 5 ps | Bench at 5 ps |
+| Time step of the whole-receiver run | Whole receiver and switching alone at 20 and 5 ps (section 3) | Whole receiver 46.32, 51.45, 51.62, 52.76 dB at 20 ps | Bench at 5 ps |
 | Source and port resistance, g / (1 + g R_th), 70 ohm | Equations, lumped | 49.45, 57.12, 54.39, 53.85 dB | No, 0.1 dB on HR3 |
 | Shared RF node with pad and switch capacitance | Equations, lumped (0.4 pF pad, 0.2 pF switch side) | 50.61, 56.60, 56.29, 55.42 dB | As the measured view |
 | Shared RF node, measured view | Equations, and switching alone on transistors with the port (50.23, 57.46, 55.15, 56.78 dB) | 50.89, 56.31, 56.71, 56.47 dB | Yes |
