@@ -13,18 +13,18 @@ Two settings differ from tones, for the reasons below.
 
 At 100 mV the receiver makes a 12 MHz product (the tone's third harmonic through the ninth LO harmonic) of 0.4 mV against 3.8 mV at 4 MHz at the third harmonic. It falls on exactly three periods of the 250 ns window, so the 4 MHz fit does not see it. The two signs gave the same gain within 0.03 dB at the third harmonic and 0.43 dB at the fifth, both on 20 ps runs.
 
-Each run took 14 to 15 minutes of wall time on this machine with one ngspice thread (the fifth harmonic is the longer), against 6.2 CPU-minutes at 20 ps.
+In the run of section 2 the two hr_tones runs took 10.6 minutes (third harmonic) and 9.1 minutes (fifth) of wall time with one ngspice thread each, and tones 7.1 minutes beside them. At 20 ps an hr_tones run took 6.2 CPU-minutes. The two runs add about 20 CPU-minutes to CI.
 
 ## 2. Results at tt
 
-The figures below are from `signoff sim` of the bench at 5 ps and 100 mV (a private copy of the deck with the step and EMF as parameters, on the netlists of commit 6f08ea7: switch bank and TIAs from their extracted layouts, the other blocks from their schematics). The fundamental is tones at tt from the clean-clone CI run of commit 1ff4153 (cg_db 23.87 dB, iq_gain_db -0.02 dB), on the same circuits and benches as this branch.
+The figures below are from `signoff run --only spec,goals` of a configuration of its own that holds the tones, hr_tones and model entries of `signoff/rx.toml` with their rows and goals at tt, on the tree of commit 818c6c4 (later commits changed comments and the order of the benches only). The switch bank and TIAs are simulated from their extracted layouts and the other blocks from their schematics. tones gave cg_db 23.874 dB and cg_q_db 23.852 dB in the same run.
 
 | Output | Gain of the third harmonic | HR3 | Gain of the fifth harmonic | HR5 |
 |---|---|---|---|---|
 | I | -23.50 dB | 47.37 dB | -29.63 dB | 53.50 dB |
-| Q | -26.64 dB | 50.49 dB | -28.96 dB | 52.81 dB |
+| Q | -26.64 dB | 50.50 dB | -28.96 dB | 52.81 dB |
 
-The worse of I and Q is 47.4 dB for HR3 and 52.8 dB for HR5, both above the 40 dB goal.
+The worse of I and Q is 47.37 dB for HR3 and 52.81 dB for HR5, both above the 40 dB goal, and the goals hr3_model_error_db and hr5_model_error_db read 0.10 and 0.73 dB against 3 dB. A private copy of the deck with the step and EMF as parameters gave the same gains to 0.001 dB before.
 
 ## 3. The time step
 
@@ -42,18 +42,18 @@ The first runs of hr_tones used tones' 20 ps. They read HR3 46.5 and 50.7 dB (I 
 
 At 10 and 20 ps the path currents at the harmonics came out up to 3 % apart from path to path, and the rejection moved by up to 4 dB in either direction. Those runs were read on a 20 ps output grid, which also blurs currents at 1 to 1.6 GHz, so their errors are not all the simulator's. At 5 ps on a 5 ps grid the transistors agree with the model's quasi-static switch within 0.3 dB, which the model's own gate runs (8 ps, checked against 2 ps) support.
 
-On the whole receiver, whose outputs are slow, the step alone moved the harmonics' gains as the table below shows (100 mV, tones' fundamental from section 2).
+On the whole receiver, whose outputs are slow, the step alone moved the harmonics' gains as the table below shows (100 mV, fundamental from tones in section 2).
 
 | Largest step | HR3 I | HR3 Q | HR5 I | HR5 Q |
 |---|---|---|---|---|
-| 20 ps | 46.32 dB | 51.45 dB | 51.62 dB | 52.76 dB |
-| 5 ps | 47.37 dB | 50.49 dB | 53.50 dB | 52.81 dB |
+| 20 ps | 46.32 dB | 51.45 dB | 51.63 dB | 52.76 dB |
+| 5 ps | 47.37 dB | 50.50 dB | 53.50 dB | 52.81 dB |
 
 The step accounts for up to 1.9 dB of the first figures, and section 4 for the rest of their difference from the model. A 2.5 ps run of the whole receiver, which would show that 5 ps has converged there too, was not made.
 
 ## 4. What the model left out
 
-With the bench at 5 ps, the model of commit df5820c still read 2 to 6 dB more rejection than the transistors. Two mechanisms were missing, and both are now in `model/harmonics.py` (`rf_node_coefficients`). Each path's current is
+With the bench at 5 ps, the model of commit df5820c still read 0.5 to 6.3 dB more rejection than the transistors (2.2 dB on HR3 and 0.5 dB on HR5, worse of I and Q). Two mechanisms were missing, and both are now in `model/harmonics.py` (`rf_node_coefficients`). Each path's current is
 
     I_k,m = sum_p g_k,m-p (V_p - U_k,p)
     V_m   = T_m E_m - Z_m sum_k I_k,m
@@ -70,7 +70,7 @@ The table below gives the model at tt, nominal, before and after, against hr_ton
 | Gate waveform through the switch, ideal source | df5820c | 49.59 dB | 56.77 dB | 54.73 dB | 53.30 dB | 49.59 dB | 53.30 dB |
 | With the shared RF node | df96272 | 50.89 dB | 56.31 dB | 56.71 dB | 56.47 dB | 50.89 dB | 56.47 dB |
 | With the RF node and the TIA input impedances | 0e6b4d5 | 47.48 dB | 50.49 dB | 53.91 dB | 52.08 dB | 47.48 dB | 52.08 dB |
-| hr_tones | | 47.37 dB | 50.49 dB | 53.50 dB | 52.81 dB | 47.37 dB | 52.81 dB |
+| hr_tones | 818c6c4 | 47.37 dB | 50.50 dB | 53.50 dB | 52.81 dB | 47.37 dB | 52.81 dB |
 
 The model now lies within 0.1 dB of the transistors on HR3 and 0.7 dB on HR5. Its per-part split at tt reads hr3_tia_db 51.8 dB (59.0 dB before), hr3_lo_db 58.2 dB and hr3_sum_db 62.9 dB. The model prints the old equation's figures as hr3_ideal_source_db and hr5_ideal_source_db.
 
@@ -88,7 +88,7 @@ Each candidate was tried in the model's equations at tt against hr_tones, some o
 
 | Candidate | Test | HR3 I, HR3 Q, HR5 I, HR5 Q | Kept |
 |---|---|---|---|
-| Time step of the whole-receiver run | Whole receiver and switching alone at 20 and 5 ps (section 3) | Whole receiver 46.32, 51.45, 51.62, 52.76 dB at 20 ps | Bench at 5 ps |
+| Time step of the whole-receiver run | Whole receiver and switching alone at 20 and 5 ps (section 3) | Whole receiver 46.32, 51.45, 51.63, 52.76 dB at 20 ps | Bench at 5 ps |
 | Source and port resistance, g / (1 + g R_th), 70 ohm | Equations, lumped | 49.45, 57.12, 54.39, 53.85 dB | No, 0.1 dB on HR3 |
 | Shared RF node with pad and switch capacitance | Equations, lumped (0.4 pF pad, 0.2 pF switch side) | 50.61, 56.60, 56.29, 55.42 dB | As the measured view |
 | Shared RF node, measured view | Equations, and switching alone on transistors with the port (50.23, 57.46, 55.15, 56.78 dB) | 50.89, 56.31, 56.71, 56.47 dB | Yes |
