@@ -17,7 +17,7 @@ In the run of section 2 the two hr_tones runs took 10.6 minutes (third harmonic)
 
 ## 2. Results at tt
 
-The figures below are from `signoff run --only spec,goals` of a configuration of its own that holds the tones, hr_tones and model entries of `signoff/rx.toml` with their rows and goals at tt, on the tree of commit 818c6c4 (later commits changed comments and the order of the benches only). The switch bank and TIAs are simulated from their extracted layouts and the other blocks from their schematics. tones gave cg_db 23.874 dB and cg_q_db 23.852 dB in the same run.
+The figures below are from `signoff run --only spec,goals` of a private configuration, not in the project, that holds the tones, hr_tones and model entries of `signoff/rx.toml` with their rows and goals at tt, on the tree of commit 818c6c4 (later commits changed comments and the order of the benches only). The switch bank and TIAs are simulated from their extracted layouts and the other blocks from their schematics. tones gave cg_db 23.874 dB and cg_q_db 23.852 dB in the same run.
 
 | Output | Gain of the third harmonic | HR3 | Gain of the fifth harmonic | HR5 |
 |---|---|---|---|---|
