@@ -4,10 +4,13 @@
 # The baseband outputs follow Ershadi, dissertation, section 2.4.2: I and Q
 # are weighted sums of the path signals (equations 2.10 and 2.11), so each
 # effective LO is the same weighted sum of the path LOs (2.13, 2.14). Here a
-# path LO is its switch conductance over time, and each weight is the path's
-# TIA transimpedance through the summer input that takes it, both complex.
+# path LO is the IF current that its switch passes for a tone at the harmonic,
+# from its conductance over time, the RF node that all switches share and its
+# TIA's input impedance. Each weight is the path's TIA transimpedance through
+# the summer input that takes it, both complex.
 
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -48,6 +51,87 @@ def fourier(waves, harmonics=HARMONICS):
     steps = waves.shape[-1]
     phase = 2j * math.pi * np.arange(steps) / SAMPLES
     return np.array([waves @ np.exp(-n * phase) / steps for n in harmonics]).T
+
+
+# ------------------------------------------------------------------------------
+# Shared RF node
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Thevenin:
+    """Source, port and idle switch bank seen from the RF node, at f_m = m f_LO + f_IF."""
+    transfer: np.ndarray      # T_m, node voltage over the source EMF, m = -order .. order
+    impedance: np.ndarray     # ohm, Z_m
+
+    @property
+    def order(self):
+        return (len(self.transfer) - 1) // 2
+
+
+def thevenin(upper, lower):
+    """T and Z for m = -order .. order from node voltages at m f_LO + f_IF and m f_LO - f_IF.
+
+    upper holds m = 0 .. order and lower m = 1 .. order, each as (T, Z) rows.
+    A negative m is the conjugate of the point at |m| f_LO - f_IF."""
+    upper, lower = np.asarray(upper, complex), np.asarray(lower, complex)
+    if upper.ndim != 2 or upper.shape[0] != 2 or lower.shape != (2, upper.shape[1] - 1):
+        raise ModelError("the RF node's view needs T and Z at order + 1 upper and order lower points")
+    if not np.all(np.isfinite(upper)) or not np.all(np.isfinite(lower)):
+        raise ModelError("the RF node's view is not finite")
+    if upper.shape[1] < max(HARMONICS) + 1:
+        raise ModelError(f"the RF node's view stops below harmonic {max(HARMONICS)}")
+    joined = np.concatenate([np.conj(lower[:, ::-1]), upper], axis=1)
+    return Thevenin(joined[0], joined[1])
+
+
+def spectrum(waves, periods):
+    """Fourier coefficient p of each wave (whole periods) sits at index p * periods."""
+    return np.fft.fft(waves, axis=-1) / waves.shape[-1]
+
+
+def rf_node_coefficients(waves, periods, port, branch=None, harmonics=HARMONICS):
+    """Path coefficients with every switch fed from one RF node behind the port.
+
+    At f_m = m f_LO + f_IF the node obeys V_m = T_m E_m - Z_m sum_k I_k,m,
+    where T and Z are the Thevenin transfer and impedance of the source, port
+    and idle switch bank. Switch k passes I_k,m = sum_p g_k,m-p (V_p - U_k,p)
+    into its TIA input, which sits at U_k,0 = z_k I_k,0 at the IF (z_k is its
+    pair's input impedance, branch[k mod 4]) and at ground at the LO harmonics.
+    A tone at n f_LO + f_IF with unit EMF leaves I_k,0 at the IF, whose
+    conjugate stands in for c_k,n. With T = 1, Z = 0 and z = 0 this is c_k,n."""
+    if port is None and branch is None:
+        return fourier(waves, harmonics)
+    if port is None:
+        size = 2 * max(harmonics) + 1
+        port = Thevenin(np.ones(size, complex), np.zeros(size, complex))
+    order = port.order
+    if max(harmonics) > order:
+        raise ModelError(f"the port holds harmonics up to {order}, not {max(harmonics)}")
+    branch = np.zeros(TIAS) if branch is None else np.asarray(branch, complex)
+    if branch.shape != (TIAS,) or not np.all(np.isfinite(branch)):
+        raise ModelError("the TIA input impedances are not one finite value a pair")
+    steps = waves.shape[-1]
+    lines = spectrum(waves, periods)
+    index = np.arange(-order, order + 1)
+    toeplitz = ((index[:, None] - index[None, :]) * periods) % steps
+
+    # each path from the RF node into its loaded TIA input
+    # The load sits at the IF alone, so a rank-one update stands in for
+    # (1 + G z)^-1 G and keeps a mismatch sample's evaluation short.
+    paths = []
+    for k in range(PATHS):
+        conductance = lines[k][toeplitz]
+        load = branch[k % TIAS]
+        paths.append(conductance - load * np.outer(conductance[:, order], conductance[order])
+                     / (1 + load * conductance[order, order]))
+    total = np.sum(paths, axis=0)
+
+    system = np.eye(len(index)) + port.impedance[:, None] * total
+    drive = np.zeros((len(index), len(harmonics)), complex)
+    for column, n in enumerate(harmonics):
+        drive[order + n, column] = port.transfer[order + n]
+    node = np.linalg.solve(system, drive)
+    return np.conj(np.array([path[order] @ node for path in paths]))
 
 
 def settling_error(waves, periods):
@@ -102,13 +186,6 @@ def rejection_db(lo, harmonic):
 # ------------------------------------------------------------------------------
 # Parts held ideal, to rank the blocks
 # ------------------------------------------------------------------------------
-
-def ideal_coefficients(coefficients):
-    """Every path given the mean waveform, delayed by k T / 8."""
-    shift = np.exp(-1j * math.pi / 4 * np.outer(np.arange(PATHS), HARMONICS))
-    mean = np.mean(coefficients / shift, axis=0)
-    return shift * mean
-
 
 def ideal_gates(volts):
     """Every gate given the mean waveform, delayed by k T / 8 (grid of whole periods)."""
