@@ -61,14 +61,16 @@ plots:
 results:
 	$(PYTHON) doc/results.py rx core cross > $(BUILD)/results.md
 
-# Magic's extraction, matched against the schematic, then its fingers folded
+# Magic's extraction, matched against the schematic, then its fingers folded.
+# layout/extract.toml extracts with capacitance only, because core.toml takes
+# the switch bank with resistance.
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 FOLDED    := $(CELLS:%=$(BUILD)/extracted/%.folded.spice)
 
 extract: $(FOLDED)
 
-$(EXTRACTED): $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds circuits/%.spice
-	signoff extract signoff/core.toml $*
+$(EXTRACTED): $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds circuits/%.spice layout/extract.toml
+	signoff extract layout/extract.toml $*
 	test -s $@
 
 $(FOLDED): $(BUILD)/extracted/%.folded.spice: $(BUILD)/extracted/%.spice layout/fold.py

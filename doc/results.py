@@ -96,7 +96,7 @@ SOURCES = {
     "seq_bench":  "RTL, Icarus",
     "seq_reset":  "RTL, Icarus",
     "seq_flow":   "routed netlist, OpenSTA",
-    "switch_ron": "extracted",
+    "switch_path": "extracted with resistance",
     "tia_zt":     "extracted",
 }
 

@@ -14,33 +14,57 @@ proc via {cut lower upper x1 y1 x2 y2} {
     rect $cut $x1 $y1 $x2 $y2
 }
 
+# metal 4 and 5 in parallel, stitched by via4 all along
+proc stack {x1 y1 x2 y2} {
+    rect m4 $x1 $y1 $x2 $y2
+    rect m5 $x1 $y1 $x2 $y2
+    rect via4 [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
+}
+
 proc place {cell x y} {
     box ${x}um ${y}um ${x}um ${y}um
     getcell $cell child 0 0
 }
 
+proc pin {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# Switch k sits in row k / 4 (top, then bottom) and column k % 4. Everything
-# below is drawn for the top half and mirrored in y for the bottom half.
-set pitch      8.0
-set column0    8.0
-set row_y      8.0
-set arm_y      2.5
-set array_x0   48.995
-set array_dx   94.0
-set array_y    66.0
-set east       380.0
+# The eight switches stand in one row across the middle of a channel between
+# two rows of four C0 arrays. The phase generator abuts the notch above the
+# row and the RF port the notch below it. Path k + 4 is path k mirrored in x.
+set channel    26.0
+set top_notch  35.0
+set bot_notch  48.0
+set array_w    94.0
+set array_h    89.61
 
-# gate line offset from the row centre, by column
-set gate_dy    {-3 -1 1 3}
-# baseband channel height, by column; column 0 runs highest so no two cross
-set channel_y  {18.0 16.5 15.0 13.5}
+# Switch x, half (1 top, -1 bottom), array column (0 inner, 1 outer) and entry
+# x of the feed into its array, for paths 0 to 3; paths 4 to 7 mirror them.
+# Every feed runs 145.5 um along its centre line from the drain strap to the
+# edge of its array. The bottom feeds cross their own switch, 3 um more than
+# the top ones, so the bottom arrays sit 13 um farther out and their lanes are
+# 3 um shorter.
+set paths {
+    {-28 -1 1 -146.0}
+    {-20 -1 0 -138.0}
+    {-12  1 1 -133.0}
+    { -4  1 0 -125.0}
+}
 
-set centre_x   [expr {$column0 + 1.5 * $pitch}]
-set line_end   [expr {$column0 + 3 * $pitch + 3.45}]
-set bar_y      [expr {$array_y - 46.805}]
+# lane centre above or below the row, by array column
+set lane_y     {20.0 9.0}
+set lane_w     9.0
+set riser_w    6.0
+set entry_w    5.0
+
+set strap_y    1.5
+set gate_y     2.5
 
 # ------------------------------------------------------------------------------
 # Switch, 48 um lvt in 8 fingers of 6 um
@@ -65,136 +89,164 @@ dict set p nx 3
 dict set p ny 3
 sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
 
-# The generator joins the units of a column only. One metal-3 sheet joins
-# every bottom plate and abuts the next array; a metal-4 bar at each end
-# joins the top plates.
+# One metal-3 sheet joins every bottom plate and abuts the next array.
 rect m3 -47.0 -44.805 47.0 44.805
-foreach sign {1 -1} {
-    foreach stub {-32.72 -0.99 30.74} {
-        set x2 [expr {$stub + 0.52}]
-        rect m4 $stub [expr {$sign * 45.4}] $x2 [expr {$sign * 45.9}]
+
+# The generator joins the top plates of a column with one narrow stub and puts
+# a bottom-plate strap on metal 4 between the columns. Full-width metal-4
+# bridges in the gaps of each column carry via4 up to one metal-5 plate, so the
+# nine units are fed in parallel. The bridges stop short of the straps.
+set columns {{-46.60 -18.32} {-14.87 13.41} {16.86 45.14}}
+foreach column $columns {
+    set x1 [lindex $column 0]
+    set x2 [lindex $column 1]
+    foreach gap {-15.135 15.135} {
+        rect m4 $x1 [expr {$gap - 1.0}] $x2 [expr {$gap + 1.0}]
+        rect via4 [expr {$x1 + 0.5}] [expr {$gap - 0.6}] [expr {$x2 - 0.5}] [expr {$gap + 0.6}]
     }
-    rect m4 -32.72 [expr {$sign * 45.805}] 31.26 [expr {$sign * 46.805}]
 }
+rect m5 -46.60 -44.40 45.14 44.40
 
 # ------------------------------------------------------------------------------
 # Top cell
 # ------------------------------------------------------------------------------
 load rx_switches -silent
 
+set row_end 0
 for {set k 0} {$k < 8} {incr k} {
-    set column [expr {$k % 4}]
-    set sign   [expr {$k < 4 ? 1 : -1}]
-    set x      [expr {$column0 + $column * $pitch}]
-    set y      [expr {$sign * $row_y}]
-    place rx_switches_sw $x $y
+    set mirror [expr {$k < 4 ? 1 : -1}]
+    set path   [lindex $paths [expr {$k % 4}]]
+    set x      [expr {$mirror * [lindex $path 0]}]
+    set half   [lindex $path 1]
+    set outer  [lindex $path 2]
+    set entry  [expr {$mirror * [lindex $path 3]}]
+    place rx_switches_sw $x 0
 
-    # The four odd stripes go to rf on the strap nearer the fold and the five
-    # even ones, the outer two among them, to bb on the strap farther out, as
-    # the schematic's junction areas assume.
-    set near_y1 [expr {$y - $sign * 2.7}]
-    set near_y2 [expr {$y - $sign * 0.3}]
-    set far_y1  [expr {$y + $sign * 0.3}]
-    set far_y2  [expr {$y + $sign * 2.7}]
-    rect m2 [expr {$x - 1.6}] $near_y1 [expr {$x + 1.6}] $near_y2
-    rect m2 [expr {$x - 2.1}] $far_y1  [expr {$x + 2.1}] $far_y2
-
-    # The stripes are 0.23 um wide at a 0.48 um pitch, so a via can't have
-    # 0.085 um of metal 1 across the stripe. It gets it along the stripe.
+    # Every stripe gets its own metal-2 finger with via1 over its whole length,
+    # so a finger's current does not run along the stripe to a strap. The four
+    # odd stripes go to rf on the south metal-3 strap and the five even ones,
+    # the outer two among them, to bb on the north strap, as the schematic's
+    # junction areas assume. A 0.23 um stripe at a 0.48 um pitch can't have
+    # 0.085 um of metal 1 or 2 across a via, so it gets it along the stripe.
+    rect m3 [expr {$x - 2.2}] -2.8 [expr {$x + 2.2}] -0.3
+    rect m3 [expr {$x - 2.2}]  0.3 [expr {$x + 2.2}]  2.8
     for {set stripe 0} {$stripe < 9} {incr stripe} {
         set sx [expr {$x - 1.92 + 0.48 * $stripe}]
+        rect m1 [expr {$sx - 0.13}] -2.7 [expr {$sx + 0.13}] 2.7
+        rect via1 [expr {$sx - 0.13}] -2.6 [expr {$sx + 0.13}] 2.6
+        rect m2 [expr {$sx - 0.14}] -2.9 [expr {$sx + 0.14}] 2.9
         if {$stripe % 2} {
-            set y1 [expr {min($near_y1, $near_y2) + 0.1}]
-            set y2 [expr {max($near_y1, $near_y2) - 0.1}]
+            rect via2 [expr {$sx - 0.14}] -2.6 [expr {$sx + 0.14}] -0.5
         } else {
-            set y1 [expr {min($far_y1, $far_y2) + 0.1}]
-            set y2 [expr {max($far_y1, $far_y2) - 0.1}]
+            rect via2 [expr {$sx - 0.14}] 0.5 [expr {$sx + 0.14}] 2.6
         }
-        rect m1 [expr {$sx - 0.13}] [expr {$y1 - 0.1}] [expr {$sx + 0.13}] [expr {$y2 + 0.1}]
-        rect via1 [expr {$sx - 0.13}] $y1 [expr {$sx + 0.13}] $y2
     }
 
     # gate contacts, top and bottom, joined east of the guard ring
-    rect m1 [expr {$x - 1.345}] [expr {$y + 3.16}] [expr {$x + 3.45}] [expr {$y + 3.39}]
-    rect m1 [expr {$x - 1.825}] [expr {$y - 3.39}] [expr {$x + 3.45}] [expr {$y - 3.16}]
-    rect m1 [expr {$x + 2.85}]  [expr {$y - 3.39}] [expr {$x + 3.45}] [expr {$y + 3.39}]
+    rect m1 [expr {$x - 1.345}] 3.16 [expr {$x + 3.45}] 3.39
+    rect m1 [expr {$x - 1.825}] -3.39 [expr {$x + 3.45}] -3.16
+    rect m1 [expr {$x + 2.85}] -3.39 [expr {$x + 3.45}] 3.39
 
-    # gate line, full length for every path, tapped at its own switch
-    set gy [expr {$sign * ($row_y + [lindex $gate_dy $column])}]
-    foreach {cut lower upper} {via1 m1 m2 via2 m2 m3 via3 m3 m4} {
-        via $cut $lower $upper [expr {$x + 2.95}] [expr {$gy - 0.3}] [expr {$x + 3.35}] [expr {$gy + 0.3}]
+    # gate line, straight up to the notch
+    set gx [expr {$x + 3.15}]
+    via via1 m1 m2 [expr {$gx - 0.2}] [expr {$gate_y - 0.3}] [expr {$gx + 0.2}] [expr {$gate_y + 0.3}]
+    via via2 m2 m3 [expr {$gx - 0.2}] [expr {$gate_y - 0.3}] [expr {$gx + 0.2}] [expr {$gate_y + 0.3}]
+    rect m3 [expr {$gx - 0.4}] [expr {$gate_y - 0.4}] [expr {$gx + 0.4}] $channel
+    pin lo$k m3 [expr {$gx - 0.4}] [expr {$channel - 0.8}] [expr {$gx + 0.4}] $channel
+
+    # bb strap up to metal 5
+    via via3 m3 m4 [expr {$x - 1.9}] 0.5 [expr {$x + 1.9}] 2.5
+    rect via4 [expr {$x - 1.6}] 0.7 [expr {$x + 1.6}] 2.3
+
+    # feed: riser from the strap, lane along the channel, entry into C0
+    set lane [expr {$half * [lindex $lane_y $outer]}]
+    set lane1 [expr {$lane - $lane_w / 2}]
+    set lane2 [expr {$lane + $lane_w / 2}]
+    set rx1 [expr {$x - $riser_w / 2}]
+    set rx2 [expr {$x + $riser_w / 2}]
+    if {$half > 0} {
+        stack $rx1 0.3 $rx2 $lane2
+    } else {
+        stack $rx1 $lane1 $rx2 2.7
     }
-    rect m4 0 [expr {$gy - 0.4}] $line_end [expr {$gy + 0.4}]
-    box 0um [expr {$gy - 0.4}]um 0.8um [expr {$gy + 0.4}]um
-    label lo$k c m4
-    port make
+    set ex1 [expr {$entry - $entry_w / 2}]
+    set ex2 [expr {$entry + $entry_w / 2}]
+    stack [expr {min($ex1, $rx1)}] $lane1 [expr {max($ex2, $rx2)}] $lane2
 
-    # rf tail to the star
-    set tail_y1 [expr {$sign * ($arm_y - 0.5)}]
-    set tail_y2 [expr {$y - $sign * 1.0}]
-    rect m2 [expr {$x - 0.4}] [expr {min($tail_y1, $tail_y2)}] \
-        [expr {$x + 0.4}] [expr {max($tail_y1, $tail_y2)}]
-    via via2 m2 m3 [expr {$x - 0.3}] [expr {$sign * $arm_y - 0.3}] \
-        [expr {$x + 0.3}] [expr {$sign * $arm_y + 0.3}]
+    # metal 4 stops 1 um short of the array, clear of its bottom-plate straps
+    set edge [expr {$half * $channel}]
+    set near [expr {$half * ($channel - 1.0)}]
+    stack $ex1 [expr {min($lane, $near)}] $ex2 [expr {max($lane, $near)}]
+    rect m5 $ex1 [expr {min($near, $edge + $half)}] $ex2 [expr {max($near, $edge + $half)}]
 
-    # bb tail, channel to the east edge, riser to the C0 array
-    set cy [expr {$sign * [lindex $channel_y $column]}]
-    rect m2 [expr {$x - 0.4}] [expr {min($y + $sign, $cy)}] \
-        [expr {$x + 0.4}] [expr {max($y + $sign, $cy)}]
-    rect m2 [expr {$x - 0.4}] [expr {$cy - 0.4}] $east [expr {$cy + 0.4}]
-    box [expr {$east - 0.8}]um [expr {$cy - 0.4}]um ${east}um [expr {$cy + 0.4}]um
-    label bb$k c m2
-    port make
+    # C0 array, its bb pin on the outer edge of the cell
+    set inner [expr {$half > 0 ? $top_notch : $bot_notch}]
+    set ax [expr {$mirror * -($inner + $array_w * ($outer + 0.5))}]
+    set ay [expr {$half * ($channel + $array_h / 2)}]
+    place rx_switches_c0 $ax $ay
+    set outside [expr {$half * ($channel + $array_h - 0.41)}]
+    pin bb$k m5 [expr {$ax - 1.0}] [expr {min($outside, $outside - $half)}] \
+        [expr {$ax + 1.0}] [expr {max($outside, $outside - $half)}]
 
-    set ax [expr {$array_x0 + $column * $array_dx}]
-    place rx_switches_c0 $ax [expr {$sign * $array_y}]
-    via via2 m2 m3 [expr {$ax - 0.3}] [expr {$cy - 0.3}] [expr {$ax + 0.3}] [expr {$cy + 0.3}]
-    via via3 m3 m4 [expr {$ax - 0.3}] [expr {$cy - 0.3}] [expr {$ax + 0.3}] [expr {$cy + 0.3}]
-    set bar_edge [expr {$sign * ($bar_y + 0.5)}]
-    rect m4 [expr {$ax - 0.4}] [expr {min($cy - $sign * 0.4, $bar_edge)}] \
-        [expr {$ax + 0.4}] [expr {max($cy - $sign * 0.4, $bar_edge)}]
 }
 
 # ------------------------------------------------------------------------------
 # RF star
 # ------------------------------------------------------------------------------
-# Centre, half the trunk, a riser and half an arm: the same length to every
-# drain. The feed from the west edge is on metal 4 and lands at the centre only.
-set left  [expr {$centre_x - $pitch}]
-set right [expr {$centre_x + $pitch}]
-rect m3 [expr {$left - 0.5}] -0.5 [expr {$right + 0.5}] 0.5
-foreach x [list $left $right] {
-    rect m3 [expr {$x - 0.5}] [expr {-$arm_y - 0.5}] [expr {$x + 0.5}] [expr {$arm_y + 0.5}]
-    foreach sign {1 -1} {
-        rect m3 [expr {$x - $pitch / 2 - 0.4}] [expr {$sign * $arm_y - 0.5}] \
-            [expr {$x + $pitch / 2 + 0.4}] [expr {$sign * $arm_y + 0.5}]
+# A binary tree on metal 3 under the row: trunk, 16 um, 8 um and 4 um of bar
+# with a riser between each, the same to every rf strap.
+foreach side {1 -1} {
+    foreach centre {8 24} {
+        set cx [expr {$side * $centre}]
+        rect m3 [expr {$cx - 5.5}] -10.0 [expr {$cx + 5.5}] -6.0
+        rect m3 [expr {$cx - 2.0}] -14.5 [expr {$cx + 2.0}] -8.0
+        foreach leaf {-4 4} {
+            set lx [expr {$cx + $leaf}]
+            rect m3 [expr {$lx - 1.5}] -8.0 [expr {$lx + 1.5}] -0.4
+        }
     }
+    rect m3 [expr {min($side * 6.0, $side * 26.0)}] -17.0 [expr {max($side * 6.0, $side * 26.0)}] -12.0
+    rect m3 [expr {$side * 16 - 2.5}] -21.5 [expr {$side * 16 + 2.5}] -14.5
 }
-via via3 m3 m4 [expr {$centre_x - 0.3}] -0.3 [expr {$centre_x + 0.3}] 0.3
-rect m4 0 -0.5 [expr {$centre_x + 0.4}] 0.5
-box 0um -0.5um 0.8um 0.5um
-label rf c m4
-port make
+rect m3 -18.5 -24.5 18.5 -18.5
+rect m3 -4.0 [expr {-$channel}] 4.0 -21.5
+pin rf m3 -4.0 [expr {-$channel}] 4.0 [expr {0.8 - $channel}]
 
 # ------------------------------------------------------------------------------
 # VSS
 # ------------------------------------------------------------------------------
-# Guard rings along each row in metal 1, a metal-3 spine at the west edge,
-# and the C0 bottom-plate sheets, which the spine reaches in both halves.
-foreach sign {1 -1} {
-    foreach ring {3.67 -4.3} {
-        set y1 [expr {$sign * $row_y + $ring}]
-        set y2 [expr {$y1 + 0.63}]
-        rect m1 0 $y1 $line_end $y2
-        via via1 m1 m2 0.5 [expr {$y1 + 0.1}] 2.0 [expr {$y2 - 0.1}]
-        via via2 m2 m3 0.5 [expr {$y1 + 0.1}] 2.0 [expr {$y2 - 0.1}]
+# The C0 return is part of every path, so it is drawn as symmetric as the RF
+# star. The pin sits between the two middle switches, on a strap to metal-2
+# sheets above and below the row. These reach a metal-3 bar at each end of the
+# channel that lands on the bottom-plate sheets of both halves. The
+# guard-ring straps of the row join the sheets along their length.
+foreach side {1 -1} {
+    set bx1 [expr {min($side * 36.0, $side * 60.0)}]
+    set bx2 [expr {max($side * 36.0, $side * 60.0)}]
+    rect m3 $bx1 [expr {-$channel - 0.5}] $bx2 [expr {$channel + 0.5}]
+
+    set y1 [expr {min($side * 3.57, $side * 24.5)}]
+    set y2 [expr {max($side * 3.57, $side * 24.5)}]
+    rect m2 -60.0 $y1 60.0 $y2
+    rect via2 [expr {$bx1 + 0.5}] [expr {$y1 + 1.0}] [expr {$bx2 - 0.5}] [expr {$y2 - 0.5}]
+
+    set ring [expr {$side > 0 ? 3.67 : -4.3}]
+    rect m1 -39.0 $ring 39.0 [expr {$ring + 0.63}]
+    rect via1 -38.8 [expr {$ring + 0.1}] 38.8 [expr {$ring + 0.53}]
+
+    # metal 1 doubles the sheets, stitched every 5 um
+    rect m1 -60.0 [expr {min($side * 3.67, $side * 24.5)}] 60.0 [expr {max($side * 3.67, $side * 24.5)}]
+    foreach row {6.0 11.0 16.0 21.0} {
+        set vy [expr {$side * $row}]
+        rect via1 -59.5 [expr {$vy - 0.2}] 59.5 [expr {$vy + 0.2}]
     }
 }
-set spine [expr {$array_y - 44.805 + 4.0}]
-rect m3 0 [expr {-$spine}] 2.5 $spine
-box 0um -1um 2.5um 1um
-label vss c m3
-port make
+rect m1 -0.25 -3.67 1.2 3.67
+rect via1 -0.1 -3.5 1.05 3.5
+rect m2 -0.25 -4.6 1.5 4.6
+rect m3 0.0 -4.6 1.5 4.6
+rect via2 0.1 -4.5 1.4 4.5
+pin vss m3 0.0 -0.5 1.5 0.5
 
 # ------------------------------------------------------------------------------
 # Output
