@@ -38,33 +38,33 @@ proc pin {name layer x1 y1 x2 y2} {
 # The eight switches stand in one row across the middle of a channel between
 # two rows of four C0 arrays. The phase generator abuts the notch above the
 # row and the RF port the notch below it. Path k + 4 is path k mirrored in x.
-set channel    26.0
-set top_notch  35.0
-set bot_notch  48.0
+set notch      35.0
 set array_w    94.0
 set array_h    89.61
 
+# The bb straps lie 1.5 um above the row, so the channel is centred on them
+# and every feed rises or falls 26 um from its strap to its array.
+set strap_y    1.5
+set top_edge   27.5
+set bottom_edge -24.5
+set gate_y     2.5
+
 # Switch x, half (1 top, -1 bottom), array column (0 inner, 1 outer) and entry
 # x of the feed into its array, for paths 0 to 3; paths 4 to 7 mirror them.
-# Every feed runs 145.5 um along its centre line from the drain strap to the
-# edge of its array. The bottom feeds cross their own switch, 3 um more than
-# the top ones, so the bottom arrays sit 13 um farther out and their lanes are
-# 3 um shorter.
+# Each pair of feeds into one half straddles the boundary between its two
+# arrays, so that every feed runs 139 um along its centre line.
 set paths {
-    {-28 -1 1 -146.0}
-    {-20 -1 0 -138.0}
-    {-12  1 1 -133.0}
-    { -4  1 0 -125.0}
+    {-28  1 1 -141.0}
+    {-20 -1 1 -133.0}
+    {-12 -1 0 -125.0}
+    { -4  1 0 -117.0}
 }
 
-# lane centre above or below the row, by array column
-set lane_y     {20.0 9.0}
+# lane centres, by half and array column
+set lanes {{20.0 9.0} {-18.5 -7.5}}
 set lane_w     9.0
 set riser_w    6.0
 set entry_w    5.0
-
-set strap_y    1.5
-set gate_y     2.5
 
 # ------------------------------------------------------------------------------
 # Switch, 48 um lvt in 8 fingers of 6 um
@@ -151,50 +151,52 @@ for {set k 0} {$k < 8} {incr k} {
     set gx [expr {$x + 3.15}]
     via via1 m1 m2 [expr {$gx - 0.2}] [expr {$gate_y - 0.3}] [expr {$gx + 0.2}] [expr {$gate_y + 0.3}]
     via via2 m2 m3 [expr {$gx - 0.2}] [expr {$gate_y - 0.3}] [expr {$gx + 0.2}] [expr {$gate_y + 0.3}]
-    rect m3 [expr {$gx - 0.4}] [expr {$gate_y - 0.4}] [expr {$gx + 0.4}] $channel
-    pin lo$k m3 [expr {$gx - 0.4}] [expr {$channel - 0.8}] [expr {$gx + 0.4}] $channel
+    rect m3 [expr {$gx - 0.4}] [expr {$gate_y - 0.4}] [expr {$gx + 0.4}] $top_edge
+    pin lo$k m3 [expr {$gx - 0.4}] [expr {$top_edge - 0.8}] [expr {$gx + 0.4}] $top_edge
 
-    # bb strap up to metal 5
+    # bb strap up to metal 4, where the riser's own via4 takes it to metal 5
     via via3 m3 m4 [expr {$x - 1.9}] 0.5 [expr {$x + 1.9}] 2.5
-    rect via4 [expr {$x - 1.6}] 0.7 [expr {$x + 1.6}] 2.3
 
     # feed: riser from the strap, lane along the channel, entry into C0
-    set lane [expr {$half * [lindex $lane_y $outer]}]
+    set lane [lindex $lanes [expr {$half > 0 ? 0 : 1}] $outer]
     set lane1 [expr {$lane - $lane_w / 2}]
     set lane2 [expr {$lane + $lane_w / 2}]
     set rx1 [expr {$x - $riser_w / 2}]
     set rx2 [expr {$x + $riser_w / 2}]
-    if {$half > 0} {
-        stack $rx1 0.3 $rx2 $lane2
-    } else {
-        stack $rx1 $lane1 $rx2 2.7
-    }
+    # The riser's via4 stays clear of the strap's via3. Magic cuts a stacked
+    # via3 and via4 on its own grid, which put via4 rows 0.6 um apart where
+    # the two grids met.
+    set ry1 [expr {$half > 0 ? 0.3 : $lane1}]
+    set ry2 [expr {$half > 0 ? $lane2 : 2.7}]
+    rect m4 $rx1 $ry1 $rx2 $ry2
+    rect m5 $rx1 $ry1 $rx2 $ry2
+    rect via4 [expr {$rx1 + 0.5}] [expr {$half > 0 ? 3.0 : $ry1 + 0.5}] \
+        [expr {$rx2 - 0.5}] [expr {$half > 0 ? $ry2 - 0.5 : 0.0}]
     set ex1 [expr {$entry - $entry_w / 2}]
     set ex2 [expr {$entry + $entry_w / 2}]
     stack [expr {min($ex1, $rx1)}] $lane1 [expr {max($ex2, $rx2)}] $lane2
 
     # metal 4 stops 1 um short of the array, clear of its bottom-plate straps
-    set edge [expr {$half * $channel}]
-    set near [expr {$half * ($channel - 1.0)}]
+    set edge [expr {$half > 0 ? $top_edge : $bottom_edge}]
+    set near [expr {$edge - $half}]
     stack $ex1 [expr {min($lane, $near)}] $ex2 [expr {max($lane, $near)}]
     rect m5 $ex1 [expr {min($near, $edge + $half)}] $ex2 [expr {max($near, $edge + $half)}]
 
     # C0 array, its bb pin on the outer edge of the cell
-    set inner [expr {$half > 0 ? $top_notch : $bot_notch}]
-    set ax [expr {$mirror * -($inner + $array_w * ($outer + 0.5))}]
-    set ay [expr {$half * ($channel + $array_h / 2)}]
+    set ax [expr {$mirror * -($notch + $array_w * ($outer + 0.5))}]
+    set ay [expr {$edge + $half * $array_h / 2}]
     place rx_switches_c0 $ax $ay
-    set outside [expr {$half * ($channel + $array_h - 0.41)}]
+    set outside [expr {$edge + $half * ($array_h - 0.41)}]
     pin bb$k m5 [expr {$ax - 1.0}] [expr {min($outside, $outside - $half)}] \
         [expr {$ax + 1.0}] [expr {max($outside, $outside - $half)}]
-
 }
 
 # ------------------------------------------------------------------------------
 # RF star
 # ------------------------------------------------------------------------------
-# A binary tree on metal 3 under the row: trunk, 16 um, 8 um and 4 um of bar
-# with a riser between each, the same to every rf strap.
+# A binary tree on metal 3 under the row: 16 um, 8 um and 4 um of bar with a
+# riser between each, the same to every rf strap. The pin is on the notch edge
+# of the first bar.
 foreach side {1 -1} {
     foreach centre {8 24} {
         set cx [expr {$side * $centre}]
@@ -208,9 +210,8 @@ foreach side {1 -1} {
     rect m3 [expr {min($side * 6.0, $side * 26.0)}] -17.0 [expr {max($side * 6.0, $side * 26.0)}] -12.0
     rect m3 [expr {$side * 16 - 2.5}] -21.5 [expr {$side * 16 + 2.5}] -14.5
 }
-rect m3 -18.5 -24.5 18.5 -18.5
-rect m3 -4.0 [expr {-$channel}] 4.0 -21.5
-pin rf m3 -4.0 [expr {-$channel}] 4.0 [expr {0.8 - $channel}]
+rect m3 -18.5 $bottom_edge 18.5 -18.5
+pin rf m3 -4.0 $bottom_edge 4.0 [expr {$bottom_edge + 0.8}]
 
 # ------------------------------------------------------------------------------
 # VSS
@@ -223,7 +224,7 @@ pin rf m3 -4.0 [expr {-$channel}] 4.0 [expr {0.8 - $channel}]
 foreach side {1 -1} {
     set bx1 [expr {min($side * 36.0, $side * 60.0)}]
     set bx2 [expr {max($side * 36.0, $side * 60.0)}]
-    rect m3 $bx1 [expr {-$channel - 0.5}] $bx2 [expr {$channel + 0.5}]
+    rect m3 $bx1 [expr {$bottom_edge - 0.5}] $bx2 [expr {$top_edge + 0.5}]
 
     set y1 [expr {min($side * 3.57, $side * 24.5)}]
     set y2 [expr {max($side * 3.57, $side * 24.5)}]
