@@ -69,6 +69,9 @@ set entry_w    5.0
 # ------------------------------------------------------------------------------
 # Switch, 48 um lvt in 8 fingers of 6 um
 # ------------------------------------------------------------------------------
+# The generators and the script paint into whatever view of the same name is
+# already on disk, so a stale one is removed first.
+file delete -force rx_switches_sw.mag
 load rx_switches_sw -silent
 set p [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults]
 dict set p w 6
@@ -81,6 +84,7 @@ sky130::sky130_fd_pr__nfet_01v8_lvt_draw $p
 # ------------------------------------------------------------------------------
 # C0, 3 x 3 MIM units of 28.67 um
 # ------------------------------------------------------------------------------
+file delete -force rx_switches_c0.mag
 load rx_switches_c0 -silent
 set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set p w 28.67
@@ -110,6 +114,7 @@ rect m5 -46.60 -44.40 45.14 44.40
 # ------------------------------------------------------------------------------
 # Top cell
 # ------------------------------------------------------------------------------
+file delete -force rx_switches.mag
 load rx_switches -silent
 
 set row_end 0
