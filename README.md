@@ -89,7 +89,7 @@ The following table gives the drawn cells.
 
 | Cell | Size (um) | Row on the block alone, every corner |
 |---|---|---|
-| rx_switches | 380.0 x 225.6 | switch_ron.ron_max_ohm, 13.2 to 33.8 ohm against 40 ohm max |
+| rx_switches | 446.0 x 232.4 | switch_path.path_r_max_ohm, 20.1 to 39.8 ohm against 40 ohm max, and path_r_spread_ohm, 0.13 to 0.16 ohm against 0.2 ohm max (extracted with resistance) |
 | rx_tia | 218 x 125 | tia_zt.zt_kohm, 1.47 to 1.98 kohm against 1.39 to 2.20 kohm |
 
 Magic writes every finger as a device, so `layout/fold.py` folds the extracted netlist back to the schematic's instances and keeps Magic's capacitances (`make extract`). Every whole-receiver bench simulates that netlist. In one `signoff sim` of `tones` at tt on each (the 0.4 us version of the bench), the raw and the folded extractions gave conversion gains of 23.870 and 23.876 dB and S11 of -24.92 and -25.06 dB, the folded one in 10.5 CPU-minutes against 28.5. The plots in `doc/figures/` are written by `make figures` (`layout/plot.py`).
