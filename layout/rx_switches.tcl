@@ -44,7 +44,6 @@ set array_h    89.61
 
 # The bb straps lie 1.5 um above the row, so the channel is centred on them
 # and every feed rises or falls 26 um from its strap to its array.
-set strap_y    1.5
 set top_edge   27.5
 set bottom_edge -24.5
 set gate_y     2.5
@@ -117,7 +116,6 @@ rect m5 -46.60 -44.40 45.14 44.40
 file delete -force rx_switches.mag
 load rx_switches -silent
 
-set row_end 0
 for {set k 0} {$k < 8} {incr k} {
     set mirror [expr {$k < 4 ? 1 : -1}]
     set path   [lindex $paths [expr {$k % 4}]]
@@ -222,10 +220,10 @@ pin rf m3 -4.0 $bottom_edge 4.0 [expr {$bottom_edge + 0.8}]
 # VSS
 # ------------------------------------------------------------------------------
 # The C0 return is part of every path, so it is drawn as symmetric as the RF
-# star. The pin sits between the two middle switches, on a strap to metal-2
-# sheets above and below the row. These reach a metal-3 bar at each end of the
-# channel that lands on the bottom-plate sheets of both halves. The
-# guard-ring straps of the row join the sheets along their length.
+# star. The pin sits between the two middle switches, on a strap to metal-1
+# and metal-2 sheets above and below the row. These reach a metal-3 bar at
+# each end of the channel that lands on the bottom-plate sheets of both
+# halves. The guard-ring straps of the row join the sheets along their length.
 foreach side {1 -1} {
     set bx1 [expr {min($side * 36.0, $side * 60.0)}]
     set bx2 [expr {max($side * 36.0, $side * 60.0)}]
@@ -240,7 +238,7 @@ foreach side {1 -1} {
     rect m1 -39.0 $ring 39.0 [expr {$ring + 0.63}]
     rect via1 -38.8 [expr {$ring + 0.1}] 38.8 [expr {$ring + 0.53}]
 
-    # metal 1 doubles the sheets, stitched every 5 um
+    # metal 1 under the sheets, stitched every 5 um
     rect m1 -60.0 [expr {min($side * 3.67, $side * 24.5)}] 60.0 [expr {max($side * 3.67, $side * 24.5)}]
     foreach row {6.0 11.0 16.0 21.0} {
         set vy [expr {$side * $row}]
