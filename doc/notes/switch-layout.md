@@ -58,6 +58,19 @@ One `signoff sim` of `tones` at tt was run on the folded capacitance-only extrac
 
 Q against I agrees within 0.05 deg and 0.03 dB, so the eight paths stay equal with their resistance in place. The gain does not agree within 0.2 dB. It falls by 0.8 dB and S11 rises by 6.9 dB, because each path carries about 7.7 ohm more than the capacitance-only netlist shows, nearly all of it the contacts of section 3, and this adds to the loop through the source, the port and the switch. The folded netlist that `signoff/rx.toml` simulates therefore reads the gain about 0.8 dB high and S11 about 7 dB low at tt. On its resistance extraction the first drawn bank had read 20.5 dB on I and 19.8 dB on Q, with Q at 86.5 deg from I. The resistance-extracted run took 27 minutes against 11 for the folded one.
 
+The same pair of runs at ss_hot, the corner of the lowest S11 margin, gave the results below (commit fd9ab91, the same geometry).
+
+| Figure | Folded, capacitance only | Unfolded, with resistance | Difference |
+|---|---|---|---|
+| cg_db | 23.369 dB | 22.660 dB | -0.71 dB |
+| cg_q_db | 23.389 dB | 22.691 dB | -0.70 dB |
+| s11_db | -13.67 dB | -11.44 dB | 2.23 dB |
+| iq_phase_deg | 90.178 deg | 90.174 deg | 0 deg |
+| iq_gain_db | 0.019 dB | 0.032 dB | 0.01 dB |
+| power_mw | 21.11 mW | 21.11 mW | 0 |
+
+S11 at ss_hot keeps 1.4 dB of margin to the -10 dB limit on the resistance extraction, against 3.7 dB on the folded netlist. The other corners were not run with resistance.
+
 The folded run at commit c41be83 is the receiver's tones run on the redrawn bank, with the present phase generator. Against the folded run of the first drawn bank (README, commit 1ff4153) it gives 23.90 against 23.87 dB of gain, -24.95 against -25.0 dB of S11, 90.04 against 90.07 deg, -0.02 against -0.02 dB and 26.03 against 26.01 mW.
 
 ## 5. Gate edge at the channel
