@@ -58,7 +58,7 @@ One `signoff sim` of `tones` at tt was run on the folded capacitance-only extrac
 
 Q against I agrees within 0.05 deg and 0.03 dB, so the eight paths stay equal with their resistance in place. The gain does not agree within 0.2 dB. It falls by 0.8 dB and S11 rises by 6.9 dB, because each path carries about 7.7 ohm more than the capacitance-only netlist shows, nearly all of it the contacts of section 3, and this adds to the loop through the source, the port and the switch. The folded netlist that `signoff/rx.toml` simulates therefore reads the gain about 0.8 dB high and S11 about 7 dB low at tt. On its resistance extraction the first drawn bank had read 20.5 dB on I and 19.8 dB on Q, with Q at 86.5 deg from I. The resistance-extracted run took 27 minutes against 11 for the folded one.
 
-The same pair of runs at ss_hot, the corner of the lowest S11 margin, gave the results below (commit fd9ab91, the same geometry).
+The same pair of runs at ss_hot, the corner of the lowest S11 margin, gave the results below, on the same two netlists of commit c41be83.
 
 | Figure | Folded, capacitance only | Unfolded, with resistance | Difference |
 |---|---|---|---|
