@@ -75,9 +75,18 @@ The folded run at commit c41be83 is the receiver's tones run on the redrawn bank
 
 ## 5. Gate edge at the channel
 
-The extraction gives 156 ohm from each lo pin to the gates of its eight fingers, of which 7.7 ohm lie between the pin and the poly contacts (line, vias and the metal-1 contact bars) and 148 ohm in the poly of the fingers. The gate line itself is 0.8 um of metal 3 over 25 um. On the capacitance-only netlist each lo net carries 13.8 to 14.2 fF of wiring, 4.4 fF of it to the vss sheets under the line (lo3), against 10.2 to 11.0 fF on the first bank's lines. The phasegen bench was not run on the redrawn bank, so its edge with the added 3 fF is not known. At L 0.15 um the kit's generator contacts each finger at one end only, alternately top and bottom, because below L 0.26 um the poly contacts of neighbouring fingers do not fit side by side, so the poly is the larger part of the gate's series resistance.
+The extraction gives 156 ohm from each lo pin to the gates of its eight fingers, of which 7.7 ohm lie between the pin and the poly contacts (line, vias and the metal-1 contact bars) and 148 ohm in the poly of the fingers. The gate line itself is 0.8 um of metal 3 over 25 um. On the capacitance-only netlist each lo net carries 13.8 to 14.2 fF of wiring, 4.4 fF of it to the vss sheets under the line (lo3), against 10.2 to 11.0 fF on the first bank's lines. At L 0.15 um the kit's generator contacts each finger at one end only, alternately top and bottom, because below L 0.26 um the poly contacts of neighbouring fingers do not fit side by side, so the poly is the larger part of the gate's series resistance.
 
-At 315 MHz the impedance at lo3 with its switch on reads 132.5 ohm in series with 84.7 fF on the resistance extraction, against 7.1 ohm and 84.7 fF on the capacitance-only one (a throw-away deck in a private configuration, `signoff sim` at tt, not kept). Taken as a lumped RC of 125 ohm and 84.7 fF (10.6 ps), the gate turns a 35.8 ps edge at the pin (the slowest phasegen edge at tt on the first drawn bank) into 42.3 ps at the channel, 10 ps later. With the DC resistance of 156 ohm the edge becomes 46.0 ps, 12 ps later. At ss_hot the 46.8 ps edge becomes 51 to 54 ps. These are calculations, not a transient of the phase generator into the resistance-extracted bank, which was not run. The phasegen bench measures its edges at the pins of the capacitance-only netlist and does not see the gate resistance.
+The phasegen bench on the redrawn bank (`signoff sim signoff/rx.toml phasegen`, folded netlist of commit c41be83) gave the edges and gaps below, at the pins.
+
+| Corner | edge_max_ps | gap_min_ps to gap_max_ps | run_ma |
+|---|---|---|---|
+| tt | 36.19 | 21.32 to 28.80 | 3.88 |
+| ss_hot | 47.27 | 25.56 to 34.10 | 3.46 |
+
+The first bank gave 35.8 and 46.8 ps (README, commit 1ff4153), so the 3 fF more of gate wiring slows the slowest edge by about 0.4 ps, on a row that is already missed at ss_hot.
+
+At 315 MHz the impedance at lo3 with its switch on reads 132.5 ohm in series with 84.7 fF on the resistance extraction, against 7.1 ohm and 84.7 fF on the capacitance-only one (a throw-away deck in a private configuration, `signoff sim` at tt, not kept). Taken as a lumped RC of 125 ohm and 84.7 fF (10.6 ps), the gate turns the 36.2 ps edge at the pin into 42.6 ps at the channel, 10 ps later. With the DC resistance of 156 ohm the edge becomes 46.3 ps, 12 ps later. At ss_hot the 47.3 ps edge becomes 52 to 55 ps. These are calculations, not a transient of the phase generator into the resistance-extracted bank, which was not run. The phasegen bench measures its edges at the pins of the capacitance-only netlist and does not see the gate resistance.
 
 ## 6. First bank, unequal feeds to C0
 
