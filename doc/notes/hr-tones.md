@@ -48,8 +48,9 @@ On the whole receiver, whose outputs are slow, the step alone moved the harmonic
 |---|---|---|---|---|
 | 20 ps | 46.32 dB | 51.45 dB | 51.63 dB | 52.76 dB |
 | 5 ps | 47.37 dB | 50.50 dB | 53.50 dB | 52.81 dB |
+| 2.5 ps | 47.43 dB | 50.36 dB | 53.57 dB | 52.88 dB |
 
-The step accounts for up to 1.9 dB of the first figures, and section 4 for the rest of their difference from the model. A 2.5 ps run of the whole receiver, which would show that 5 ps has converged there too, was not made.
+The 2.5 ps runs (private copy of the deck, commit 4c54b6f) took about 23 minutes each and moved no gain by more than 0.14 dB against 5 ps, so the bench keeps 5 ps. The step accounts for up to 1.9 dB of the first figures, and section 4 for the rest of their difference from the model.
 
 ## 4. What the model left out
 
