@@ -59,7 +59,7 @@ plots:
 	$(PYTHON) doc/plots.py $(BUILD)/signoff/rx doc/figures "$(RUN)"
 
 results:
-	$(PYTHON) doc/results.py rx core cross > $(BUILD)/results.md
+	$(PYTHON) doc/results.py rx core cross band433 > $(BUILD)/results.md
 
 # Magic's extraction, matched against the schematic, then its fingers folded.
 # layout/extract.toml extracts with capacitance only, because core.toml takes

@@ -274,3 +274,129 @@ cover are listed in the following table.
      - Design target 40 dB, and an own row at tt for the nominal figures.
      - Rows ``hr3`` and ``hr5`` over 30 samples at every corner, and
        ``hr3_nominal`` and ``hr5_nominal``.
+
+5. Review of the drawn core and the margins
+-------------------------------------------
+
+The receiver with its drawn core was reviewed against its layout scripts,
+netlists and CI logs, with one resistance extraction of the switch bank and
+two whole-receiver runs with tones at the third and fifth LO harmonics, and
+the plan's sections on margin, the second LO band and the whole macro were
+recomputed by hand. Rows 28 to 37 below are that review's findings 23 to 32,
+in order. Their fixes and cover are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 28
+     - Each baseband wire of the first drawn bank ran 0.8 um wide on metal 2
+       to the east edge and tapped its C0 on the way, putting 17.5 to
+       57.4 ohm of unequal wiring in series with the switches. On that
+       resistance-extracted bank the receiver read 20.5 dB on I, 19.8 dB on
+       Q and Q at 86.5 deg, with HR3 23.0 dB. The capacitance-only netlist
+       saw none of it.
+     - Fatal
+     - One row of eight switches between two rows of four C0 arrays, each
+       C0 fed by a 9 um lane on metal 4 and 5 of the same 139 um, an equal
+       RF tree and 25 um gate lines. The wiring from the rf pin to the C0
+       plates reads 0.78 to 0.84 ohm. The switches' own contact and gate
+       resistance is carried into the netlist that the receiver benches
+       simulate.
+     - Rows ``path_r`` and ``path_spread`` of ``switch_path`` on the
+       resistance-extracted bank at every corner in ``signoff/core.toml``;
+       the planted fault ``switch_feed_narrow`` (one lane 3 um wide);
+       ``tones`` at tt and ss_hot on the resistance-extracted bank against
+       the folded one, recorded in ``doc/notes/switch-layout.md``.
+   * - 29
+     - Active power counted only the VDD supply, while each clock pin drives
+       the receivers' gates straight from the pin.
+     - Serious
+     - ``power_mw`` adds C V^2 f for each clock pin, with C the charge that
+       the pin takes over the swing. The pins read about 98 fF each, not
+       the 50 fF aimed at, and 0.8 mW together at tt.
+     - ``tones.power_mw``, ``clkp_ff`` and ``clkn_ff`` at every corner;
+       ``tests/test_post.py``; the 50 fF pin stays in ``signoff/pending``.
+   * - 30
+     - The phase generator's gating stage drives 132 um of driver gate at a
+       fan-out of 13 to 20, which sets both its 3.9 mA and its 46.8 ps edge.
+     - Serious
+     - Not fixed. Three redesigns with a third-size gate and a taper met the
+       edge but lost the non-overlap gap at ss_cold or ff_cold, and none drew
+       less than 4.3 mA at tt (``doc/notes/phasegen-fixes.md``, sections 17
+       to 21). The block of the previous landing stays.
+     - ``phasegen`` at every locked and skewed corner with ``run_ma``, edge
+       and gap rows; the edge, the current and the small clock pins stand
+       in ``signoff/pending``.
+   * - 31
+     - The amplifiers' noise is a sizing choice: first-stage loads with more
+       transconductance than their input pairs, and a summer noise gain of
+       3.4 against a signal gain of 2.
+     - Serious (stretch)
+     - Not built yet. It is taken up by the amplifier noise redesign that
+       follows this work.
+     - ``model.nf_db`` at every corner (stretch, pending as
+       ``nf_stretch``).
+   * - 32
+     - The model read HR3 and HR5 about 3 dB above the whole receiver on
+       transistors at tt.
+     - Serious
+     - The model feeds every switch from one RF node behind the source,
+       DC block, port and idle bank, and loads each switch with its own
+       TIA's input impedance at the IF. The bench steps at 5 ps, because at
+       20 ps the harmonics' gains moved by up to 1.9 dB.
+     - ``hr_tones`` at tt, goals ``hr3_tones_db`` and ``hr5_tones_db``
+       (40 dB min) and ``hr3_model_error_db`` and ``hr5_model_error_db``
+       (3 dB max); ``doc/notes/hr-tones.md``.
+   * - 33
+     - ``hr_tones``, the second clock's ``phasegen`` and the band433
+       configuration add about 90 CPU-minutes to CI.
+     - Serious
+     - band433 runs ``phasegen`` at ss_hot, ss_cold and ff_cold only; the
+       two harmonics of ``hr_tones`` run side by side as runs of their own.
+     - CPU minutes per bench of the final CI run in
+       ``doc/notes/bench-runtime.md``.
+   * - 34
+     - Moving gain from the summer into the TIA is capped by the TIA's output
+       swing at ss_cold.
+     - Serious
+     - Not built yet. It is taken up by the amplifier noise redesign that
+       follows this work.
+     - ``iip3`` at ss_cold with the output NMOS margin, and ``wake``, once
+       built.
+   * - 35
+     - The output stages free no current for the first stages, so only the
+       phase generator's savings can pay for lower noise.
+     - Serious
+     - Not built yet. It is taken up by the amplifier noise redesign that
+       follows this work; the phase generator's current was not lowered
+       (row 30).
+     - ``tones.power_mw`` at tt at both clocks and ``model.nf_db``, once
+       built.
+   * - 36
+     - The gap is a race between the gating stage's NMOS stack and its PMOS,
+       so it follows the process skew, 15 to 49 ps over the locked and
+       skewed corners.
+     - Serious
+     - Not fixed. A gap formed from one device type was tried (a NOR on the
+       next phase's rise, ``doc/notes/phasegen-fixes.md``, section 19), and
+       its gap still spread 3.2 to 1 between ss_cold and ff_cold.
+     - ``phasegen`` at the locked corners, in ``signoff/cross.toml`` and in
+       ``signoff/band433.toml``; ``cross:spec:pg_gap_max`` stands in
+       ``signoff/pending``.
+   * - 37
+     - A smaller phase generator loses harmonic rejection, most at
+       433.92 MHz.
+     - Serious
+     - The flops and clock receivers keep their gate area. The block does
+       not run at the 1.73568 GHz clock at ss_hot and ss_cold, where its
+       counters miss the 288 ps half clock (``doc/notes/band433-clock.md``).
+     - The model with 30 samples at both clocks, recorded in
+       ``doc/notes/hr-mismatch.md`` (at tt for the faster clock, which the
+       block does not reach at ss_cold); the band433 rows stand in
+       ``signoff/pending``.

@@ -5,7 +5,7 @@
 """Writes one Markdown table a configuration, every row at every corner with its
 limit and source, from signoff/NAME.toml and build/signoff/NAME/spec/values.csv.
 
-    python3 doc/results.py rx core cross > build/results.md"""
+    python3 doc/results.py rx core cross band433 > build/results.md"""
 
 import csv
 import sys
