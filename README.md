@@ -83,7 +83,9 @@ CLKP and CLKN need to run only from the end of the precharge step, because two f
 
 ## 4. Drawn core
 
-The switch bank and the four TIAs are drawn by short Magic scripts that place the kit's device generators and join them with straight wires (`make layout`). The switch bank folds into two mirrored rows of four switches about a central RF star, with the gate pins along the edge where the phase generator abuts, so that no gate line is longer than 36 um. The eight C0 arrays of 3 x 3 MIM units lie beyond the switches. The TIA is mirror-symmetric about its vertical axis, with the input pair in the middle as A B B A units between dummies. Both are clean in DRC (the kit's KLayout deck and Magic's full rules) and match their schematics in LVS.
+The switch bank and the four TIAs are drawn by short Magic scripts that place the kit's device generators and join them with straight wires (`make layout`). The switch bank holds its eight switches in one row, all in the same orientation, across a channel between two rows of four C0 arrays of 3 x 3 MIM units. A notch above the row takes the phase generator, whose gate lines run 25 um on metal 3 to every switch, and a notch below takes the RF port, whose feed branches into an equal tree on metal 3. Each C0 is fed from its own switch by a 9 um lane on metal 4 and 5, 139 um long for every path, onto a metal-5 plate over its array. The TIA is mirror-symmetric about its vertical axis, with the input pair in the middle as A B B A units between dummies. Both are clean in DRC (the kit's KLayout deck and Magic's full rules) and match their schematics in LVS.
+
+Every wire of the switch bank carries LO-rate current, so `signoff/core.toml` extracts it with resistance (`parasitics = "rc"`) and judges the series resistance of each path at the LO, from the rf pin through the switch into its C0, and the spread of the eight. The drawn wiring from the rf pin to the C0 plates is 0.78 to 0.84 ohm of each path (doc/notes/switch-layout.md).
 
 The following table gives the drawn cells.
 
@@ -96,19 +98,20 @@ Magic writes every finger as a device, so `layout/fold.py` folds the extracted n
 
 ## 5. Model
 
-The model in `model/` takes its parameters from block runs at each corner and mismatch sample, one ngspice process a run: the phase generator driving the switch bank, the switch bank's on-conductance against gate voltage, and the TIAs and summers at 4 MHz. Each path's effective LO is its gate waveform through its own switch's conductance, and the TIA transimpedances and summer weights combine the paths into the I and Q effective LOs, whose third and fifth harmonics give the rejection (Ershadi, dissertation, section 2.4.2). It prints the worse of I and Q.
+The model in `model/` takes its parameters from block runs at each corner and mismatch sample, one ngspice process a run: the phase generator driving the switch bank, the switch bank's on-conductance against gate voltage, and the TIAs and summers at 4 MHz. Each path's switch passes its gate waveform through its own conductance, all eight from one RF node behind the source, the DC block, the port and the idle switches, and each into its own TIA's input impedance at the IF. Each path's current at the IF, solved over 128 LO harmonics, gives its effective LO, and the TIA transimpedances and summer weights combine the paths into the I and Q effective LOs, whose third and fifth harmonics give the rejection (Ershadi, dissertation, section 2.4.2). It prints the worse of I and Q. The `hr_tones` bench measures the same rejection on the whole receiver at tt, and doc/notes/hr-tones.md compares the two. The model runs at another clock with `python3 -m model --clock-hz F`.
 
 On the nominal circuit of each corner, three more parts run their own decks. The gain part follows sections 2.6.1.1 and 2.6.1.2 of the dissertation: the eight-path factor a1, the non-overlap gap as an equivalent pulse width, the TIA transimpedance and summer gain, and the port's Thevenin view. The noise part folds `.noise` runs of the port, a switch, the TIAs and the summers as an eight-path mixer folds them (sections 2.6.2 to 2.6.3); ngspice has no periodic noise analysis, so its figure is an estimate from `.noise`. The wake part times each step of the wake-up sequence from a transient of the bias cell and amplifiers and from the precharge and baseband time constants, against the counts it reads from the sequencer's RTL. Their derivations and figures are in `doc/notes/model-gain-noise.md` and `doc/notes/model-wake.md`.
 
 ## 6. Sign-off
 
-The project needs the `signoff` command of this machine. Three configurations are run side by side, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason.
+The project needs the `signoff` command of this machine. Four configurations are run side by side, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason.
 
 | Configuration | Kind | Contents |
 |---|---|---|
 | `signoff/rx.toml` | models | Whole receiver, blocks and model at the five locked corners, and the sequencer's testbench, reset test and flow, against the locked limits in `signoff/rx.limits.toml` |
-| `signoff/core.toml` | analog | DRC, LVS and extraction of the switch bank and TIA, one row on each |
+| `signoff/core.toml` | analog | DRC, LVS and extraction of the switch bank (with resistance) and TIA, with the switch bank's path resistance and spread and the TIA's transimpedance |
 | `signoff/cross.toml` | models | Phase generator at the kit's skewed corners at 1.62 V |
+| `signoff/band433.toml` | models | Phase generator with the 1.73568 GHz clock of the 433.92 MHz band, at ss_hot, ss_cold and ff_cold |
 
 The sequencer has its own benches. `verification/seq_bench.sv` checks the RTL against a reference model of the sequence through wake-up, WAKE and RST_N falling at every step, and WAKE low with CLK20 stopped. `verification/seq_reset.sv` counts unknown outputs after reset. `make flow` takes the RTL through the stock OpenROAD flow for sky130hd (`flow/`), with setup slack at the slow corner and hold slack at the fast corner, each with a 5 % derate, and writes the synthesised sequencer's leakage at the ff corner for the power-down bench.
 
