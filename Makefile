@@ -63,11 +63,14 @@ results:
 
 # Magic's extraction, matched against the schematic, then its fingers folded.
 # layout/extract.toml extracts with capacitance only, because core.toml takes
-# the switch bank with resistance.
+# the switch bank with resistance. The switch bank's folded netlist also gets
+# each switch's terminal resistances, lumped from its resistance extraction.
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 FOLDED    := $(CELLS:%=$(BUILD)/extracted/%.folded.spice)
+SWITCHES  := $(BUILD)/extracted/rx_switches
+LUMPED    := $(SWITCHES).lumped.spice
 
-extract: $(FOLDED)
+extract: $(FOLDED) $(LUMPED)
 
 $(EXTRACTED): $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds circuits/%.spice layout/extract.toml
 	signoff extract layout/extract.toml $*
@@ -75,6 +78,18 @@ $(EXTRACTED): $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds circuits/%.spice
 
 $(FOLDED): $(BUILD)/extracted/%.folded.spice: $(BUILD)/extracted/%.spice layout/fold.py
 	$(PYTHON) layout/fold.py $< $@
+
+# signoff extract writes both extractions to the same file, so the resistance
+# extraction is moved aside first and the capacitance-only one follows it.
+$(SWITCHES).rc.spice: $(BUILD)/layout/rx_switches.gds circuits/rx_switches.spice layout/extract_rc.toml
+	signoff extract layout/extract_rc.toml rx_switches
+	mv $(SWITCHES).spice $@
+	test -s $@
+
+$(SWITCHES).spice: $(SWITCHES).rc.spice
+
+$(LUMPED): $(SWITCHES).spice $(SWITCHES).rc.spice layout/lump.py layout/fold.py
+	$(PYTHON) layout/lump.py $(SWITCHES).spice $(SWITCHES).rc.spice $@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
