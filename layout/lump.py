@@ -72,6 +72,10 @@ class Network:
             raise NetlistError("the resistance extraction holds no resistor")
         if not self.fingers:
             raise NetlistError("the resistance extraction holds no MOSFET")
+        self.neighbours = {}
+        for first, second, _ in self.resistors:
+            self.neighbours.setdefault(first, []).append(second)
+            self.neighbours.setdefault(second, []).append(first)
 
     def resistance(self, pieces, port):
         """Resistance from the pieces, joined, to the port node."""
@@ -80,15 +84,11 @@ class Network:
             return 0.0
 
         # nodes reachable from the port
-        neighbours = {}
-        for first, second, value in self.resistors:
-            neighbours.setdefault(first, []).append((second, value))
-            neighbours.setdefault(second, []).append((first, value))
         reached = {port}
         frontier = [port]
         while frontier:
             node = frontier.pop()
-            for other, _ in neighbours.get(node, ()):
+            for other in self.neighbours.get(node, ()):
                 if other not in reached:
                     reached.add(other)
                     frontier.append(other)

@@ -56,7 +56,7 @@ One `signoff sim` of `tones` at tt was run on the folded capacitance-only extrac
 | Q against I, iq_gain_db | -0.019 dB | 0.008 dB | 0.03 dB |
 | power_mw | 26.03 mW | 26.03 mW | 0 |
 
-Q against I agrees within 0.05 deg and 0.03 dB, so the eight paths stay equal with their resistance in place. The gain does not agree within 0.2 dB. It falls by 0.8 dB and S11 rises by 6.9 dB, because each path carries about 7.7 ohm more than the capacitance-only netlist shows, nearly all of it the contacts of section 3, and this adds to the loop through the source, the port and the switch. The folded netlist that `signoff/rx.toml` simulates therefore reads the gain about 0.8 dB high and S11 about 7 dB low at tt. On its resistance extraction the first drawn bank had read 20.5 dB on I and 19.8 dB on Q, with Q at 86.5 deg from I. The resistance-extracted run took 27 minutes against 11 for the folded one.
+Q against I agrees within 0.05 deg and 0.03 dB, so the eight paths stay equal with their resistance in place. The gain does not agree within 0.2 dB. It falls by 0.8 dB and S11 rises by 6.9 dB, because each path carries about 7.7 ohm more than the capacitance-only netlist shows, nearly all of it the contacts of section 3, and this adds to the loop through the source, the port and the switch. The capacitance-only folded netlist therefore reads the gain about 0.8 dB high and S11 about 7 dB low at tt, so `signoff/rx.toml` now simulates the folded netlist with lumped terminal resistances of section 12. On its resistance extraction the first drawn bank had read 20.5 dB on I and 19.8 dB on Q, with Q at 86.5 deg from I. The resistance-extracted run took 27 minutes against 11 for the folded one.
 
 The same pair of runs at ss_hot, the corner of the lowest S11 margin, gave the results below, on the same two netlists of commit c41be83.
 
@@ -86,7 +86,7 @@ The phasegen bench on the redrawn bank (`signoff sim signoff/rx.toml phasegen`, 
 
 The first bank gave 35.8 and 46.8 ps (README, commit 1ff4153), so the 3 fF more of gate wiring slows the slowest edge by about 0.4 ps, on a row that is already missed at ss_hot.
 
-At 315 MHz the impedance at lo3 with its switch on reads 132.5 ohm in series with 84.7 fF on the resistance extraction, against 7.1 ohm and 84.7 fF on the capacitance-only one (a throw-away deck in a private configuration, `signoff sim` at tt, not kept). Taken as a lumped RC of 125 ohm and 84.7 fF (10.6 ps), the gate turns the 36.2 ps edge at the pin into 42.6 ps at the channel, 10 ps later. With the DC resistance of 156 ohm the edge becomes 46.3 ps, 12 ps later. At ss_hot the 47.3 ps edge becomes 52 to 55 ps. These are calculations, not a transient of the phase generator into the resistance-extracted bank, which was not run. The phasegen bench measures its edges at the pins of the capacitance-only netlist and does not see the gate resistance.
+At 315 MHz the impedance at lo3 with its switch on reads 132.5 ohm in series with 84.7 fF on the resistance extraction, against 7.1 ohm and 84.7 fF on the capacitance-only one (a throw-away deck in a private configuration, `signoff sim` at tt, not kept). Taken as a lumped RC of 125 ohm and 84.7 fF (10.6 ps), the gate turns the 36.2 ps edge at the pin into 42.6 ps at the channel, 10 ps later. With the DC resistance of 156 ohm the edge becomes 46.3 ps, 12 ps later. At ss_hot the 47.3 ps edge becomes 52 to 55 ps. These are calculations, not a transient of the phase generator into the resistance-extracted bank, which was not run. The phasegen bench measures its edges at the pins, so it does not see the gate resistance at the channel, even on the lumped netlist of section 12.
 
 ## 6. First bank, unequal feeds to C0
 
@@ -124,3 +124,51 @@ Magic's extraction counts the top-plate metal 4 of each MIM unit as coupled to t
 ## 11. Stale views in a rebuild
 
 The planted narrow-lane fault was not caught at first, and its run gave the same path resistances as the unchanged bank to six digits. Magic's `load` reads a view of the same name from disk when there is one, and the script then painted the new geometry over the old, so the narrower lane disappeared under the wider one of the previous build. Rebuilding into an empty build/layout had hidden this. The script now deletes each of its three views before it draws it, as the TIA's script does. With that, the fault raised path_r_spread_ohm to 0.50 to 0.53 ohm at every corner (`signoff run signoff/core.toml --only faults`).
+
+## 12. Lumped terminal resistances
+
+The receiver benches in `signoff/rx.toml` simulate `build/extracted/rx_switches.lumped.spice`. It is the capacitance-only extraction with its fingers folded, as before, and each of the eight folded switches gets one resistor at its drain, its gate and its source, 24 plain resistors in all. `make extract` extracts the bank a second time with resistance (`layout/extract_rc.toml`, kept as `build/extracted/rx_switches.rc.spice`), and `layout/lump.py` writes the lumped netlist from the two. Each value is the resistance between the switch's pieces of that net in the resistance extraction, the pieces of all eight fingers joined, and the port node of the net, with the terminals of every other device left open. It is found by a nodal solve of the extracted resistors. Magic's capacitances stay on the port nets. The TIA's folded netlist is unchanged.
+
+The values below were written by `make extract` at commit fc2288e. The rf side of every switch is its source or drain, whichever lands on rf.
+
+| Path | Device | rf side (ohm) | bbk side (ohm) | Gate, lok (ohm) |
+|---|---|---|---|---|
+| 0 | X4 | 3.992 | 3.516 | 156.15 |
+| 1 | X19 | 3.992 | 3.515 | 156.15 |
+| 2 | X13 | 3.992 | 3.564 | 156.15 |
+| 3 | X9 | 3.992 | 3.508 | 156.15 |
+| 4 | X0 | 3.992 | 3.516 | 156.15 |
+| 5 | X2 | 3.992 | 3.507 | 156.15 |
+| 6 | X18 | 3.992 | 3.552 | 156.15 |
+| 7 | X3 | 3.992 | 3.508 | 156.15 |
+
+The rf side is the source contacts and the RF star of section 2 (3.65 and 0.34 ohm). The bbk side is the drain contacts, the drain strap, the feed and the metal-5 plate out to the bbk pin. The C0 return through the bottom-plate and vss sheets (0.45 to 0.56 ohm an array) is not lumped, because it lies outside the switch.
+
+The path resistance of `switch_path` on the three netlists is compared below (`signoff sim` at commit fc2288e, the lumped netlist in a throw-away configuration).
+
+| Netlist | path_r_max_ohm at tt | path_r_spread_ohm at tt | path_r_max_ohm at ss_hot |
+|---|---|---|---|
+| Folded, capacitance only (section 2, commit c41be83) | 19.88 | 0.05 | 32.02 |
+| Folded, lumped terminal resistances | 27.01 | 0.112 | 39.06 |
+| Resistance extraction (`signoff/core.toml`) | 27.60 | 0.144 | 39.76 |
+
+The lumped netlist holds 7.1 ohm of the 7.7 ohm, and the rest is the C0 return.
+
+The tones bench on the lumped netlist (`signoff sim signoff/rx.toml tones`, commit fc2288e) is compared below with the unfolded resistance extraction of section 4 (commit c41be83, the same drawing and phase generator).
+
+| Figure | Lumped, tt | Resistance extraction, tt | Lumped, ss_hot | Resistance extraction, ss_hot |
+|---|---|---|---|---|
+| cg_db | 23.156 dB | 23.106 dB | 22.713 dB | 22.660 dB |
+| cg_q_db | 23.154 dB | 23.114 dB | 22.733 dB | 22.691 dB |
+| s11_db | -18.40 dB | -18.10 dB | -11.56 dB | -11.44 dB |
+| iq_phase_deg | 90.001 deg | 89.990 deg | 90.174 deg | 90.174 deg |
+| iq_gain_db | -0.001 dB | 0.008 dB | 0.020 dB | 0.032 dB |
+| supply_mw | 26.03 mW | 26.03 mW | 21.11 mW | 21.11 mW |
+
+The gains agree within 0.05 dB and the phase within 0.011 deg at both corners, against 0.2 dB and 0.5 deg. S11 agrees within 0.12 dB at ss_hot, where its margin is smallest, but reads 0.30 dB low at tt, which misses 0.2 dB. The tt run took about 10 minutes, as the folded netlist did, against 27 minutes for the resistance extraction. The receiver benches therefore take the lumped netlist, which keeps the contact and strap resistance of every path at the cost of the capacitance-only run.
+
+The phasegen bench at ss_hot on the lumped netlist (commit fc2288e) gave an edge_max_ps of 48.08 ps, gaps of 26.29 to 34.85 ps and run_ma 3.46 mA, against 47.27 ps, 25.56 to 34.10 ps and 3.46 mA on the capacitance-only folded netlist at the same commit. The edges are still taken at the lok pins, so the 156 ohm of gate resistance moves them by less than 1 ps.
+
+### 12.1 Attempts on S11 at tt
+
+The remaining 0.6 ohm of each path is the C0 return. One throw-away netlist added it as a resistor between the bottom plates of each C0 array and vss, solved in the same way (0.454 to 0.564 ohm, 32 resistors in all, nine MIM instances of each array moved onto the new node). `switch_path` at tt then read 27.42 ohm and a spread of 0.144 ohm, and tones at tt read 23.127 dB, 23.131 dB, -18.22 dB, 90.001 deg and 0.004 dB, so S11 came within 0.12 dB of the resistance extraction. It is not kept in `make extract` yet, because it lumps the capacitor arrays as well as the switches.
