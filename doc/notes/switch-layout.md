@@ -165,7 +165,7 @@ The tones bench on the lumped netlist (`signoff sim signoff/rx.toml tones`, comm
 | iq_gain_db | -0.001 dB | 0.008 dB | 0.020 dB | 0.032 dB |
 | supply_mw | 26.03 mW | 26.03 mW | 21.11 mW | 21.11 mW |
 
-The gains agree within 0.05 dB and the phase within 0.011 deg at both corners, against 0.2 dB and 0.5 deg. S11 agrees within 0.12 dB at ss_hot, where its margin is smallest, but reads 0.30 dB low at tt, which misses 0.2 dB. The tt run took about 10 minutes, as the folded netlist did, against 27 minutes for the resistance extraction. The receiver benches therefore take the lumped netlist, which keeps the contact and strap resistance of every path at the cost of the capacitance-only run.
+The capacitance-only folded netlist at commit fc2288e gave the same tones figures at tt as at commit c41be83 (23.898 dB, 23.879 dB, -24.95 dB, 90.037 deg and -0.019 dB), so the rest of the receiver has not moved since the resistance-extracted runs. The gains agree within 0.05 dB and the phase within 0.011 deg at both corners, against 0.2 dB and 0.5 deg. S11 agrees within 0.12 dB at ss_hot, where its margin is smallest, but reads 0.30 dB low at tt, which misses 0.2 dB. The lumped tones runs took 7 to 10 minutes, against 8 minutes for the folded netlist on the same machine and 27 minutes for the resistance extraction (section 4). The receiver benches therefore take the lumped netlist, which keeps the contact and strap resistance of every path at the cost of the capacitance-only run.
 
 The phasegen bench at ss_hot on the lumped netlist (commit fc2288e) gave an edge_max_ps of 48.08 ps, gaps of 26.29 to 34.85 ps and run_ma 3.46 mA, against 47.27 ps, 25.56 to 34.10 ps and 3.46 mA on the capacitance-only folded netlist at the same commit. The edges are still taken at the lok pins, so the 156 ohm of gate resistance moves them by less than 1 ps.
 
