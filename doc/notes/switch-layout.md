@@ -127,7 +127,7 @@ The planted narrow-lane fault was not caught at first, and its run gave the same
 
 ## 12. Lumped terminal resistances
 
-The receiver benches in `signoff/rx.toml` simulate `build/extracted/rx_switches.lumped.spice`. It is the capacitance-only extraction with its fingers folded, as before, and each of the eight folded switches gets one resistor at its drain, its gate and its source, 24 plain resistors in all. `make extract` extracts the bank a second time with resistance (`layout/extract_rc.toml`, kept as `build/extracted/rx_switches.rc.spice`), and `layout/lump.py` writes the lumped netlist from the two. Each value is the resistance between the switch's pieces of that net in the resistance extraction, the pieces of all eight fingers joined, and the port node of the net, with the terminals of every other device left open. It is found by a nodal solve of the extracted resistors. Magic's capacitances stay on the port nets. The TIA's folded netlist is unchanged.
+The receiver benches in `signoff/rx.toml` simulate `build/extracted/rx_switches.lumped.spice`. It is the capacitance-only extraction with its fingers folded, as before, and each of the eight folded switches gets one resistor at its drain, its gate and its source, 24 plain resistors in all. `make extract` extracts the bank a second time with resistance (`layout/extract_rc.toml`, kept as `build/extracted/rx_switches.rc.spice`), and `layout/lump.py` writes the lumped netlist from the two. Each value is the resistance between the switch's pieces of that net in the resistance extraction, the pieces of all eight fingers joined, and the port node of the net, with the terminals of every other device left open. It is found by a nodal solve of the extracted resistors. Magic's capacitances stay on the port nets. The TIA's folded netlist is unchanged. The pex check of a throw-away configuration (`signoff run --only pex`) accepts the lumped netlist, with 6698 fF and 24 resistors of wiring.
 
 The values below were written by `make extract` at commit fc2288e. The rf side of every switch is its source or drain, whichever lands on rf.
 
@@ -154,7 +154,7 @@ The path resistance of `switch_path` on the three netlists is compared below (`s
 
 The lumped netlist holds 7.1 ohm of the 7.7 ohm, and the rest is the C0 return.
 
-The tones bench on the lumped netlist (`signoff sim signoff/rx.toml tones`, commit fc2288e) is compared below with the unfolded resistance extraction of section 4 (commit c41be83, the same drawing and phase generator).
+The tones bench on the lumped netlist (`signoff sim signoff/rx.toml tones`, commit fc2288e) is compared below with the unfolded resistance extraction of section 4 (commit c41be83).
 
 | Figure | Lumped, tt | Resistance extraction, tt | Lumped, ss_hot | Resistance extraction, ss_hot |
 |---|---|---|---|---|
@@ -165,10 +165,10 @@ The tones bench on the lumped netlist (`signoff sim signoff/rx.toml tones`, comm
 | iq_gain_db | -0.001 dB | 0.008 dB | 0.020 dB | 0.032 dB |
 | supply_mw | 26.03 mW | 26.03 mW | 21.11 mW | 21.11 mW |
 
-The capacitance-only folded netlist at commit fc2288e gave the same tones figures at tt as at commit c41be83 (23.898 dB, 23.879 dB, -24.95 dB, 90.037 deg and -0.019 dB), so the rest of the receiver has not moved since the resistance-extracted runs. The gains agree within 0.05 dB and the phase within 0.011 deg at both corners, against 0.2 dB and 0.5 deg. S11 agrees within 0.12 dB at ss_hot, where its margin is smallest, but reads 0.30 dB low at tt, which misses 0.2 dB. The lumped tones runs took 7 to 10 minutes, against 8 minutes for the folded netlist on the same machine and 27 minutes for the resistance extraction (section 4). The receiver benches therefore take the lumped netlist, which keeps the contact and strap resistance of every path at the cost of the capacitance-only run.
+The capacitance-only folded netlist at commit fc2288e gave the same tones figures at tt as at commit c41be83 (23.898 dB, 23.879 dB, -24.95 dB, 90.037 deg and -0.019 dB), and the unfolded resistance extraction at commit fc2288e gave the figures at tt of the table again (23.106 dB, 23.114 dB, -18.10 dB, 89.990 deg and 0.008 dB), so the comparison holds at the lumping commit. The resistance extraction was not rerun at ss_hot. The gains agree within 0.05 dB and the phase within 0.011 deg at both corners, against 0.2 dB and 0.5 deg. S11 agrees within 0.12 dB at ss_hot, where its margin is smallest, but reads 0.30 dB low at tt, which misses 0.2 dB. The lumped tones runs took 7 to 10 minutes, against 8 minutes for the folded netlist and 23 minutes for the unfolded resistance extraction, run beside them at commit fc2288e. The receiver benches therefore take the lumped netlist, which keeps the contact and strap resistance of every path at the cost of the capacitance-only run.
 
 The phasegen bench at ss_hot on the lumped netlist (commit fc2288e) gave an edge_max_ps of 48.08 ps, gaps of 26.29 to 34.85 ps and run_ma 3.46 mA, against 47.27 ps, 25.56 to 34.10 ps and 3.46 mA on the capacitance-only folded netlist at the same commit. The edges are still taken at the lok pins, so the 156 ohm of gate resistance moves them by less than 1 ps.
 
 ### 12.1 Attempts on S11 at tt
 
-The remaining 0.6 ohm of each path is the C0 return. One throw-away netlist added it as a resistor between the bottom plates of each C0 array and vss, solved in the same way (0.454 to 0.564 ohm, 32 resistors in all, nine MIM instances of each array moved onto the new node). `switch_path` at tt then read 27.42 ohm and a spread of 0.144 ohm, and tones at tt read 23.127 dB, 23.131 dB, -18.22 dB, 90.001 deg and 0.004 dB, so S11 came within 0.12 dB of the resistance extraction. It is not kept in `make extract` yet, because it lumps the capacitor arrays as well as the switches.
+The remaining 0.6 ohm of each path is the C0 return. One throw-away netlist added it as a resistor between the bottom plates of each C0 array and vss, solved in the same way (0.454 to 0.564 ohm, 32 resistors in all, nine MIM instances of each array moved onto the new node). `switch_path` at tt then read 27.42 ohm and a spread of 0.144 ohm, and tones at tt read 23.127 dB, 23.131 dB, -18.22 dB, 90.001 deg and 0.004 dB, so S11 came within 0.12 dB of the resistance extraction. It is not part of `make extract`, which lumps the switch terminals only and leaves the 72 MIM instances as Magic wrote them.
