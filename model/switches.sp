@@ -40,7 +40,10 @@ vs7      s7       ref      0
 * bank, twice: copy a is driven by the EMF with its RF node open, so v(rfa)
 * is T; copy b has its EMF shorted and takes 1 A at the RF node, so v(rfb)
 * is Z. The copies sit after the swept bank, so its mismatch draws stay.
-* 1 Gohm holds the DC-blocked nodes at VCM.
+* 1 H holds the DC-blocked nodes at VCM: a short for the DC sweep, and
+* 25 Mohm or more at the AC runs' 4 MHz and up. With 1 Gohm there the DC
+* sweep had to find these nodes through the ESD diodes' leakage, and it
+* failed at ff_hot in six of 30 samples.
 vdd      vdd      0        {vdd}
 
 vemfa    emfa     ref      dc 0 ac 1
@@ -49,8 +52,8 @@ cblocka  srca     pada     100p
 xporta   pada     rfa      vdd 0                          rx_rfport
 xidlea   rfa 0 0 0 0 0 0 0 0
 +        ref ref ref ref ref ref ref ref 0                rx_switches
-rpada    pada     ref      1g
-rrfa     rfa      ref      1g
+lpada    pada     ref      1
+lrfa     rfa      ref      1
 
 rsrcb    ref      srcb     50
 cblockb  srcb     padb     100p
@@ -58,7 +61,7 @@ xportb   padb     rfb      vdd 0                          rx_rfport
 xidleb   rfb 0 0 0 0 0 0 0 0
 +        ref ref ref ref ref ref ref ref 0                rx_switches
 irf      0        rfb      dc 0 ac 1
-rpadb    padb     ref      1g
-rrfb     rfb      ref      1g
+lpadb    padb     ref      1
+lrfb     rfb      ref      1
 
 .end

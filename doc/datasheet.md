@@ -47,7 +47,10 @@ The receiver is specified over the conditions below. The five corners of section
 | CLKP, CLKN frequency | | 1260 | | MHz |
 | LO frequency (CLKP / 4) | | 315 | | MHz |
 | CLK20 frequency | | 20 | | MHz |
+| CLKP, CLKN input capacitance, charge over swing | | 98 | | fF |
 | RF source | | 50 ohm, 100 pF DC block | | |
+
+Each clock pin takes about 98 fF at tt (`tones.clkp_ff` and `clkn_ff`), and the active power counts C V^2 f of both pins, which is what a CMOS clock driver spends on them, 0.8 mW at tt. The phase generator draws 3.87 mA from VDD at tt with the 1.26 GHz clock and 5.47 mA with a 1.73568 GHz clock (`phasegen.run_ma`, extracted switch bank). With the faster clock it runs at tt, ff_hot and ff_cold but not at ss_hot and ss_cold, where its counters miss the 288 ps half clock (section 8).
 
 CLKP and CLKN must run from the end of the precharge step, because two flip-flops on CLKP synchronise lo_run before both counters start. Before that, and again once WAKE is low, they may be held in either state. The wake bench holds them until 10 ns before lo_run, and the power-down figure holds them both ways. CLK20 must run while WAKE is high, and it may stop together with WAKE, because WAKE low clears the sequencer with no clock edge.
 
@@ -169,11 +172,11 @@ The harmonic rejection of each of the 30 fixed-seed mismatch samples at each cor
 
 ## 7. Layout
 
-The switch bank and the four TIAs form the drawn core, placed from the kit's device generators by short Magic scripts (`make layout`). The switch bank folds into two mirrored rows of four switches about a central RF star, with the gate pins along the edge where the phase generator abuts, so that no gate line is longer than 36 um, and the eight C0 arrays of 3 x 3 MIM units lie beyond the switches. The TIA is mirror-symmetric, with its input pair in the middle as A B B A units between dummies. Both cells are clean in DRC (the kit's KLayout deck and Magic) and match their schematics in LVS. The following table gives their sizes.
+The switch bank and the four TIAs form the drawn core, placed from the kit's device generators by short Magic scripts (`make layout`). The switch bank holds its eight switches in one row, all in the same orientation, between two rows of four C0 arrays of 3 x 3 MIM units. The phase generator abuts a notch above the row, where each gate line runs 25 um on metal 3, and the RF port a notch below, where an equal tree on metal 3 reaches every switch. Each C0 is fed from its own switch by a 9 um lane on metal 4 and 5, 139 um long for every path, so the wiring from the rf pin to each C0 is 0.78 to 0.84 ohm. The switch bank is extracted with resistance for its own rows, and the receiver benches simulate its capacitance-only extraction with each switch's drain, gate and source resistance lumped from the resistance extraction (about 4.0, 156 and 3.5 ohm). The TIA is mirror-symmetric, with its input pair in the middle as A B B A units between dummies. Both cells are clean in DRC (the kit's KLayout deck and Magic) and match their schematics in LVS. The following table gives their sizes.
 
 | Cell | Size (um) |
 |---|---|
-| rx_switches | 380.0 x 225.6 |
+| rx_switches | 446.0 x 232.4 |
 | rx_tia | 218 x 125 |
 
 ![Switch bank](figures/rx_switches.png)
