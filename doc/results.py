@@ -48,8 +48,9 @@ def load_values(name):
     values = {}
     for line in table:
         try:
-            # a sampled row reads "corner, 3sigma of 30 samples" and gives both ends
-            key = (line["row"], line["where"].split(",")[0].strip())
+            # a sampled row reads "corner, 3sigma of 30 samples" and gives both
+            # ends, a row with conditions "corner name=value"
+            key = (line["row"], line["where"].split(",")[0].split()[0])
             values.setdefault(key, []).append((float(line["value"]), line["netlist"]))
         except (KeyError, ValueError, AttributeError):
             raise ResultError(f"{path}: unread line {line}")
@@ -73,8 +74,11 @@ def worst(row, found):
 
 def limit_text(row):
     low, high = row.get("min"), row.get("max")
-    text = f"{low:g} to {high:g}" if low is not None and high is not None else \
-        f"min {low:g}" if low is not None else f"max {high:g}"
+    if low is None and high is None:
+        text = "none"
+    else:
+        text = f"{low:g} to {high:g}" if low is not None and high is not None else \
+            f"min {low:g}" if low is not None else f"max {high:g}"
     if row.get("statistic"):
         text += f", {row['statistic']} of {row.get('samples', '')}"
     return text + (" (stretch)" if row.get("stretch") else "")

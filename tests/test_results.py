@@ -37,11 +37,20 @@ def test_sampled_rows_fold_to_their_corner(tmp_path, monkeypatch):
         "row,where,value,unit,netlist\n"
         'hr3,"ss_cold, 3sigma of 30 samples",35.36,dB,schematic\n'
         'hr3,"ss_cold, 3sigma of 30 samples",54.15,dB,schematic\n'
-        "cg,tt,23.87,dB,extracted\n")
+        "cg,tt,23.87,dB,extracted\n"
+        "hr3_cg_i,tt harmonic=3,-24.01,dB,schematic\n")
     monkeypatch.setattr(results, "ROOT", tmp_path)
     values = results.load_values("rx")
     assert sorted(values[("hr3", "ss_cold")]) == [(35.36, "schematic"), (54.15, "schematic")]
     assert values[("cg", "tt")] == [(23.87, "extracted")]
+    assert values[("hr3_cg_i", "tt")] == [(-24.01, "schematic")]
+
+
+def test_limit_text():
+    assert results.limit_text({"min": 30, "statistic": "3sigma", "samples": 30}) == "min 30, 3sigma of 30"
+    assert results.limit_text({"min": 85, "max": 95}) == "85 to 95"
+    assert results.limit_text({"max": 10, "stretch": True}) == "max 10 (stretch)"
+    assert results.limit_text({"stretch": True}) == "none (stretch)"
 
 
 @pytest.mark.parametrize("text", ["", "row,where,value,unit,netlist\ncg,tt,high,dB,extracted\n"])
@@ -56,7 +65,7 @@ def test_missing_or_garbled_values_fail(tmp_path, monkeypatch, text):
 
 
 def test_every_row_has_a_source():
-    for name in ("rx", "core", "cross"):
+    for name in ("rx", "core", "cross", "band433"):
         rows, _ = results.load_config(name)
         assert all(results.source_text(row) for row in rows)
     with pytest.raises(results.ResultError):

@@ -20,33 +20,36 @@ The receiver wakes fast. A SystemVerilog sequencer on a 20 MHz clock releases th
 
 ## 1. Results
 
-The figures below come from `signoff run` on every configuration, as run by `.ci/run` on a clean clone of commit 1ff4153 (CI time in `doc/notes/bench-runtime.md`). The switch bank and the four TIAs are simulated from their extracted layouts (Magic's capacitances, fingers folded), the other blocks from their schematics with junction areas and estimated wire loads. Model figures come from block runs at the same corner, harmonic rejection with 30 fixed-seed mismatch samples. The name before the dot is the bench that made the figure. The datasheet, `doc/datasheet.md`, gives every row at every corner and the main curves.
+The figures below come from `signoff run` on every configuration, as run by `.ci/run` on a clean clone of commit 86e3b30 (CI time in `doc/notes/bench-runtime.md`). The switch bank and the four TIAs are simulated from their extracted layouts (Magic's capacitances, fingers folded, and each switch's drain, gate and source resistance lumped from the switch bank's resistance extraction), the other blocks from their schematics with junction areas and estimated wire loads. Model figures come from block runs at the same corner, harmonic rejection with 30 fixed-seed mismatch samples. The name before the dot is the bench that made the figure. The datasheet, `doc/datasheet.md`, gives every row at every corner and the main curves.
 
 | Figure | Source | tt | Worst corner | Limit |
 |---|---|---|---|---|
-| tones.cg_db, conversion gain to I against Vs / 2, tone at LO + 4 MHz | extracted core | 23.87 dB | 23.25 dB (ff_hot) | 20 dB min |
-| tones.s11_db | extracted core | -25.0 dB | -13.5 dB (ss_hot) | -10 dB max |
-| tones.iq_phase_deg, Q against I (Q leading) | extracted core | 90.07 deg | 90.22 deg (ss_hot) | 85 to 95 deg |
-| tones.iq_gain_db, Q against I | extracted core | -0.02 dB | -0.02 dB (tt) | -0.5 to 0.5 dB |
-| tones.power_mw, active power | extracted core | 26.01 mW |  | 27 mW max |
-| wake.cg_db, gain over the 250 ns after READY, from power-down | extracted core | 23.83 dB |  | 20 dB min |
+| tones.cg_db, conversion gain to I against Vs / 2, tone at LO + 4 MHz | extracted core | 23.16 dB | 22.52 dB (ff_hot) | 20 dB min |
+| tones.s11_db | extracted core | -18.4 dB | -11.6 dB (ss_hot) | -10 dB max |
+| tones.iq_phase_deg, Q against I (Q leading) | extracted core | 90.00 deg | 89.88 deg (ff_hot) | 85 to 95 deg |
+| tones.iq_gain_db, Q against I | extracted core | -0.001 dB | -0.024 dB (ff_cold) | -0.5 to 0.5 dB |
+| tones.power_mw, active power, VDD and C V^2 f of both clock pins | extracted core | 26.83 mW |  | 27 mW max |
+| tones.clkp_ff and clkn_ff, clock pin capacitance, charge over swing | extracted core | 103 and 92 fF |  |  |
+| hr_tones gain against tones, worse of I and Q, no mismatch (goals hr3_tones_db, hr5_tones_db) | extracted core | 47.2 and 52.9 dB |  | 40 dB min (own goal) |
+| wake.cg_db, gain over the 250 ns after READY, from power-down | extracted core | 23.13 dB |  | 20 dB min |
 | wake.ready_us, READY after the start of the run (WAKE at 60 ns) | extracted core | 1.20 us |  |  |
-| iip3.iip3_dbm, out-of-band, tones at LO + 20 and LO + 39 MHz | extracted core | 8.59 dBm | 2.76 dBm (ss_cold) | 0 dBm min (stretch) |
-| idle.settle_us, bias and every common mode within 10 mV of vcm, LO stopped | extracted core | 0.470 us | 0.533 us (ff_hot) | 1 us max |
+| iip3.iip3_dbm, out-of-band, tones at LO + 20 and LO + 39 MHz | extracted core | 9.09 dBm | 4.55 dBm (ss_cold) | 0 dBm min (stretch) |
+| idle.settle_us, bias and every common mode within 10 mV of vcm, LO stopped | extracted core | 0.469 us | 0.533 us (ff_hot) | 1 us max |
 | powerdown.idd_ua, clock held either way, 20 us, sequencer leakage added | extracted core | 0.59 uA | 1.61 uA (ff_hot) | 5 uA max |
 | bias_start.start_us, after a 10 us supply ramp | schematic | 0 us | 0 us | 1 us max |
 | tia_loop.pm_deg and cm_pm_deg | extracted TIA | 77.2 and 64.8 deg | 76.2 and 62.0 deg (ff_cold) | 45 deg min |
-| sum_loop.pm_deg and cm_pm_deg | schematic | 84.4 and 65.3 deg | 82.7 and 62.3 deg (ff_hot, ff_cold) | 45 deg min |
-| model.hr3_db, mean less 3 sigma of 30 samples | model | 36.7 dB | 35.4 dB (ss_cold) | 30 dB min |
-| model.hr5_db, mean less 3 sigma of 30 samples | model | 41.5 dB | 34.7 dB (ss_cold) | 30 dB min |
-| model.hr3_db and hr5_db, no mismatch | model | 49.6 and 53.3 dB |  | 40 dB min (own row) |
-| model.cg_db, conversion gain | model | 23.83 dB, 0.05 dB below tones | 23.23 dB (ss_hot) | 20 dB min at tt, within 1 dB of tones |
+| sum_loop.pm_deg and cm_pm_deg | schematic | 84.6 and 65.3 deg | 83.0 and 62.3 deg (ff_hot, ff_cold) | 45 deg min |
+| model.hr3_db, mean less 3 sigma of 30 samples | model | 35.8 dB | 32.8 dB (ss_cold) | 30 dB min |
+| model.hr5_db, mean less 3 sigma of 30 samples | model | 44.7 dB | 38.7 dB (ss_cold) | 30 dB min |
+| model.hr3_db and hr5_db, no mismatch | model | 47.3 and 52.5 dB, 0.09 and 0.40 dB from hr_tones |  | 40 dB min (own row), 3 dB from hr_tones (own goal) |
+| model.cg_db, conversion gain | model | 23.14 dB, 0.01 dB below tones |  | 20 dB min at tt, within 1 dB of tones |
 | model.wake_us, WAKE to gain within 1 dB of settled | model | 0.88 us | 0.89 us (ss_hot) | 2 us max |
 | model.ready_error_db, gain below settled when READY rises | model | 0 dB | 0 dB | 1 dB max (own row) |
-| model.nf_db, DSB noise figure, estimate from `.noise` runs | model | 13.5 dB | 15.6 dB (ss_hot) | 10 dB max (stretch, missed) |
-| phasegen.gap_min_ps to gap_max_ps, 16 arrivals of lo_run | extracted switches | 21.3 to 28.8 ps | 15.7 (ff_cold) to 39.4 ps (ss_cold) | 15 to 40 ps |
-| phasegen.edge_max_ps, slowest switch-gate edge | extracted switches | 35.8 ps | 46.8 ps (ss_hot) | 40 ps max |
-| switch_ron.ron_max_ohm | extracted switches | 21.1 ohm | 33.8 ohm (ss_hot) | 40 ohm max |
+| model.nf_db, DSB noise figure, estimate from `.noise` runs | model | 14.0 dB | 16.0 dB (ss_hot) | 10 dB max (stretch, missed) |
+| phasegen.gap_min_ps to gap_max_ps, 16 arrivals of lo_run | extracted switches | 22.4 to 29.7 ps | 16.7 (ff_cold) to 39.8 ps (ss_cold) | 15 to 40 ps |
+| phasegen.edge_max_ps, slowest switch-gate edge at the pins | extracted switches | 36.5 ps | 48.1 ps (ss_hot) | 40 ps max |
+| phasegen.run_ma, phase generator supply current | extracted switches | 3.88 mA at 1.26 GHz, 5.47 mA at 1.73568 GHz |  | 2.4 mA at tt (own budget, missed) |
+| switch_path.path_r_max_ohm and path_r_spread_ohm, at 315 MHz | extracted with resistance | 27.6 and 0.14 ohm | 39.8 (ss_hot) and 0.16 ohm | 40 and 0.2 ohm max |
 | tia_zt.zt_kohm, at 4 MHz | extracted TIA | 1.73 kohm | 1.47 (ff_cold) to 1.98 kohm (ss_hot) | 1.39 to 2.20 kohm |
 | seq_bench.failures and seq_reset.unknown_outputs | RTL, Icarus | 0 and 0 |  | 0 max |
 | seq_flow.route_violations, setup_slack_ns and hold_slack_ns | routed netlist, OpenSTA | 0, 4.35 ns and 0.20 ns |  | 0 max, 0 ns min |
@@ -94,7 +97,7 @@ The following table gives the drawn cells.
 | rx_switches | 446.0 x 232.4 | switch_path.path_r_max_ohm, 20.1 to 39.8 ohm against 40 ohm max, and path_r_spread_ohm, 0.13 to 0.16 ohm against 0.2 ohm max (extracted with resistance) |
 | rx_tia | 218 x 125 | tia_zt.zt_kohm, 1.47 to 1.98 kohm against 1.39 to 2.20 kohm |
 
-Magic writes every finger as a device, so `layout/fold.py` folds the extracted netlist back to the schematic's instances and keeps Magic's capacitances (`make extract`). Every whole-receiver bench simulates that netlist. In one `signoff sim` of `tones` at tt on each (the 0.4 us version of the bench), the raw and the folded extractions gave conversion gains of 23.870 and 23.876 dB and S11 of -24.92 and -25.06 dB, the folded one in 10.5 CPU-minutes against 28.5. The plots in `doc/figures/` are written by `make figures` (`layout/plot.py`).
+Magic writes every finger as a device, so `layout/fold.py` folds the extracted netlist back to the schematic's instances and keeps Magic's capacitances (`make extract`). For the switch bank, `layout/lump.py` then adds each switch's drain, gate and source resistance (about 4.0, 156 and 3.5 ohm), each solved from the bank's resistance extraction, because the diffusion contacts and straps add about 7.5 ohm to every path that a capacitance-only netlist lacks. Every whole-receiver bench simulates these netlists. At tt and ss_hot, tones on the lumped netlist read the gain within 0.05 dB and Q against I within 0.02 deg of the unfolded resistance extraction, in 10 against 27 minutes (doc/notes/switch-layout.md, section 12). The plots in `doc/figures/` are written by `make figures` (`layout/plot.py`).
 
 ## 5. Model
 

@@ -121,3 +121,27 @@ The run folders' wall times, with up to 8 runs of rx sharing the 8 cores, are gi
 The minutes above are wall times of single-threaded runs sharing the cores, so each bounds its run's CPU time from above; ngspice's logs do not print CPU time. On a machine with 2 cores the same CPU time would take about 76 minutes, within CI's 120.
 
 The last run, on commit 26c9fe6 (documents, plots and the pending list changed against 1ff4153), passed with the same verdict lines in 20.4 minutes of wall time and 130.6 CPU-minutes, every figure equal to the run of 1ff4153.
+
+## 7. CI with the redrawn switch bank, hr_tones and the second clock
+
+`.ci/run` on a clean clone of commit 2ed1075 failed on the model (six samples at ff_hot, "Harmonic rejection on transistors", section 7) after 44.9 minutes of wall time and 277.5 CPU-minutes (user and system), with other simulations still sharing the machine for its first few minutes. The run on commit 86e3b30, with that fixed, passed with these verdict lines: SIGNOFF OPEN band433 (not signed off): 1 passed; open: spec; SIGNOFF PASS core: 6 passed; SIGNOFF OPEN cross (not signed off): 1 passed; open: spec; SIGNOFF OPEN rx (not signed off): 3 passed; open: spec (faults 3 of 3 caught in rx, 2 of 2 in core). The table below gives each bench's runs and the sum of its run folders' wall times, which bounds their CPU time from above, as in section 6.
+
+| Bench | Runs | Minutes, sum | Longest run |
+|---|---|---|---|
+| tones | 5 | 55.1 | 12.2 |
+| iip3 | 3 | 43.5 | 15.8 |
+| model | 155 | 29.0 | 0.4 |
+| hr_tones | 2 | 27.4 | 13.9 |
+| phasegen in cross.toml | 4 | 27.3 | 7.2 |
+| phasegen in band433.toml | 3 | 21.3 | 7.4 |
+| phasegen | 5 | 17.0 | 3.6 |
+| wake | 1 | 11.9 | 11.9 |
+| idle | 5 | 7.4 | 1.7 |
+| powerdown, loops, bias_start, core rows | 30 | 3.2 | 0.3 |
+
+| Whole CI | Commit 86e3b30 |
+|---|---|
+| CPU time (`time` of `.ci/run`, user and system) | 225 CPU-minutes |
+| Wall time | 40.3 minutes |
+
+The wall time is 10 minutes over the 30 aimed at. signoff queues a configuration's runs in the order of the rows that first name them, and the locked rows come first, so phasegen and hr_tones, named only by own rows, start after the 155 model runs. In the run of 2ed1075 the two hr_tones runs started about 25 minutes after rx.toml and ran on with most cores idle. A configuration of its own for hr_tones and its fundamental, started with core.toml while the flow runs, would move its two runs to the start at the cost of one more tones run at tt; it was not tried. On a 2-core machine the 225 CPU-minutes would take about 113 minutes, close to CI's 120.

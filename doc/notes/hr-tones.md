@@ -111,3 +111,9 @@ The model bench was run at ss_cold with 30 samples after the change (`signoff si
 | HR3, LO part alone | | 38.4 dB |
 
 Both stay above the 30 dB limit of rows hr3 and hr5. HR3 falls by 1.2 dB because the TIA input impedances now take part, and HR5 rises by 3.0 dB because the shared RF node evens out the paths at the fifth harmonic, as it does on transistors at tt. ngspice took 9.2 CPU-seconds a sample on average (6.9 to 10.4). The block deck of one run at tt took 14.7 CPU-seconds against 14.0 before, for the two AC sweeps and the larger switch circuit, and the equations, Python start included, take under 1 s a sample.
+
+## 7. Switch sweep failed at ff_hot
+
+The first clean-clone CI run with these equations and the lumped switch bank (commit 2ed1075) failed rows hr3 and hr5 at ff_hot. Six of the 30 mismatch samples (4, 8, 16, 19, 22 and 30) stopped in the DC sweep of the switch circuit with "timestep too small" at a gate voltage of 0.905 V, at the ESD diode of a port copy, after singular-matrix warnings at an idle switch of copy a. The two copies of the source, port and idle bank that give the RF node's Thevenin view shared the switch circuit, and their DC-blocked nodes were held at VCM only by 1 Gohm, so every DC point had to find them through the diodes' leakage, which is largest at ff_hot.
+
+The copies now hold those nodes with 1 H to VCM, a short at DC and 25 Mohm or more at the AC runs' 4 MHz and up. `signoff sim signoff/rx.toml model --corner ff_hot` then ran all 30 samples (mean less 3 sigma 38.5 dB for HR3 and 45.8 dB for HR5), and the nominal model at tt moved from 47.32 to 47.26 dB (HR3) and from 52.62 to 52.50 dB (HR5).
