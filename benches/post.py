@@ -181,7 +181,7 @@ def power(folder, clock_hz, start, stop):
     """Supply power plus C V^2 f for each clock pin, with C from the charge the pin takes."""
     data = window(read_table(folder / "tones_power.dat"), start, stop)
     time = data["time"]
-    vdd = column(data, "v(vdd)").mean()
+    vdd = mean(time, column(data, "v(vdd)"))
     found = {"supply_mw": delivered_mw(time, column(data, "v(vdd)"), column(data, "i(vdd)"))}
     if found["supply_mw"] <= 0:
         raise MeasureError("the supply delivers no power")
