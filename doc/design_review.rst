@@ -400,3 +400,10 @@ in order. Their fixes and cover are listed in the following table.
        ``doc/notes/hr-mismatch.md`` (at tt for the faster clock, which the
        block does not reach at ss_cold); the band433 rows stand in
        ``signoff/pending``.
+   * - 38
+     - The documents gave the clock only as 0 to VDD with 50 ps edges; a
+       driver's resistance on the pins' unequal capacitance offsets them and
+       lowers HR3 and HR5.
+     - Minor
+     - Datasheet and README state the clock.
+     - None; documents.

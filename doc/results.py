@@ -106,10 +106,17 @@ SOURCES = {
 }
 
 
+# Harmonic rejection holds for the clock that every bench drives, complementary
+# 50 ps ramps from 50 ohm (datasheet section 3), so its rows name it.
+CLOCK_BOUND = {"model.hr3_db", "model.hr5_db", "hr_tones.cg_i_db", "hr_tones.cg_q_db"}
+
+
 def source_text(row):
     bench = row["figure"].split(".")[0]
     if bench not in SOURCES:
         raise ResultError(f"row {row['name']}: no source for bench {bench}")
+    if row["figure"] in CLOCK_BOUND:
+        return SOURCES[bench] + ", clock as in section 3"
     return SOURCES[bench]
 
 

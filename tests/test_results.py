@@ -70,3 +70,12 @@ def test_every_row_has_a_source():
         assert all(results.source_text(row) for row in rows)
     with pytest.raises(results.ResultError):
         results.source_text({"name": "x", "figure": "nobench.figure"})
+
+
+def test_harmonic_rejection_rows_name_the_clock():
+    assert results.source_text({"name": "hr3", "figure": "model.hr3_db"}) == "model, clock as in section 3"
+    assert results.source_text({"name": "hr3_cg_i", "figure": "hr_tones.cg_i_db"}).endswith("clock as in section 3")
+    assert results.source_text({"name": "cg", "figure": "tones.cg_db"}) == "extracted core"
+    rows, _ = results.load_config("rx")
+    named = {row["name"] for row in rows if "clock as in section 3" in results.source_text(row)}
+    assert named == {"hr3", "hr5", "hr3_nominal", "hr5_nominal", "hr3_cg_i", "hr3_cg_q", "hr5_cg_i", "hr5_cg_q"}

@@ -30,7 +30,7 @@ The figures below come from `signoff run` on every configuration, as run by `.ci
 | tones.iq_gain_db, Q against I | extracted core | -0.001 dB | -0.024 dB (ff_cold) | -0.5 to 0.5 dB |
 | tones.power_mw, active power, VDD and C V^2 f of both clock pins | extracted core | 26.83 mW |  | 27 mW max |
 | tones.clkp_ff and clkn_ff, clock pin capacitance, charge over swing | extracted core | 103 and 92 fF |  |  |
-| hr_tones gain against tones, worse of I and Q, no mismatch (goals hr3_tones_db, hr5_tones_db) | extracted core | 47.2 and 52.9 dB |  | 40 dB min (own goal) |
+| hr_tones gain against tones, worse of I and Q, no mismatch, clock as in the datasheet's section 3 (goals hr3_tones_db, hr5_tones_db) | extracted core | 47.2 and 52.9 dB |  | 40 dB min (own goal) |
 | wake.cg_db, gain over the 250 ns after READY, from power-down | extracted core | 23.13 dB |  | 20 dB min |
 | wake.ready_us, READY after the start of the run (WAKE at 60 ns) | extracted core | 1.20 us |  |  |
 | iip3.iip3_dbm, out-of-band, tones at LO + 20 and LO + 39 MHz | extracted core | 9.09 dBm | 4.55 dBm (ss_cold) | 0 dBm min (stretch) |
@@ -39,9 +39,9 @@ The figures below come from `signoff run` on every configuration, as run by `.ci
 | bias_start.start_us, after a 10 us supply ramp | schematic | 0 us | 0 us | 1 us max |
 | tia_loop.pm_deg and cm_pm_deg | extracted TIA | 77.2 and 64.8 deg | 76.2 and 62.0 deg (ff_cold) | 45 deg min |
 | sum_loop.pm_deg and cm_pm_deg | schematic | 84.6 and 65.3 deg | 83.0 and 62.3 deg (ff_hot, ff_cold) | 45 deg min |
-| model.hr3_db, mean less 3 sigma of 30 samples | model | 35.8 dB | 32.8 dB (ss_cold) | 30 dB min |
-| model.hr5_db, mean less 3 sigma of 30 samples | model | 44.7 dB | 38.7 dB (ss_cold) | 30 dB min |
-| model.hr3_db and hr5_db, no mismatch | model | 47.3 and 52.5 dB, 0.09 and 0.40 dB from hr_tones |  | 40 dB min (own row), 3 dB from hr_tones (own goal) |
+| model.hr3_db, mean less 3 sigma of 30 samples, clock as in the datasheet's section 3 | model | 35.8 dB | 32.8 dB (ss_cold) | 30 dB min |
+| model.hr5_db, mean less 3 sigma of 30 samples, clock as in the datasheet's section 3 | model | 44.7 dB | 38.7 dB (ss_cold) | 30 dB min |
+| model.hr3_db and hr5_db, no mismatch, clock as in the datasheet's section 3 | model | 47.3 and 52.5 dB, 0.09 and 0.40 dB from hr_tones |  | 40 dB min (own row), 3 dB from hr_tones (own goal) |
 | model.cg_db, conversion gain | model | 23.14 dB, 0.01 dB below tones |  | 20 dB min at tt, within 1 dB of tones |
 | model.wake_us, WAKE to gain within 1 dB of settled | model | 0.88 us | 0.89 us (ss_hot) | 2 us max |
 | model.ready_error_db, gain below settled when READY rises | model | 0 dB | 0 dB | 1 dB max (own row) |
@@ -63,7 +63,7 @@ The macro has the following ports. Supplies are VDD and VSS, 1.62 to 1.98 V.
 | Port | Direction | Description |
 |---|---|---|
 | RFIN | in | RF input, 50 ohm, through an external 100 pF DC block; sits at VCM when awake |
-| CLKP, CLKN | in | Differential 1.26 GHz clock (4 x LO), CMOS levels; may be held in either state in power-down, and must run when lo_run rises at the end of the precharge step |
+| CLKP, CLKN | in | Differential 1.26 GHz clock (4 x LO), CMOS levels, complementary with 50 ps edges, CLKN rising half a period after CLKP (figures hold for that clock, datasheet section 3); may be held in either state in power-down, and must run when lo_run rises at the end of the precharge step |
 | CLK20 | in | 20 MHz sequencer clock; may stop once WAKE is low, and must run when WAKE rises |
 | RST_N | in | Asynchronous reset of the sequencer, active low |
 | WAKE | in | High to receive; low clears the sequencer at once and powers the receiver down |

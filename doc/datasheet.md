@@ -28,7 +28,7 @@ The macro has the ports below. Every signal port works between VSS and VDD.
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | Core supply, 1.8 V devices only |
 | RFIN | in | AC-coupled, two tones of -20 dBm in the IIP3 bench | RF input from a 50 ohm source through an external 100 pF DC block; held at VCM while awake |
-| CLKP, CLKN | in | 0 to VDD, 50 ps edges | Differential clock at 4 x LO (1.26 GHz) |
+| CLKP, CLKN | in | 0 to VDD, complementary, 50 ps edges, CLKN rising half a period after CLKP | Differential clock at 4 x LO (1.26 GHz) |
 | CLK20 | in | 0 to VDD | 20 MHz sequencer clock |
 | RST_N | in | 0 to VDD | Asynchronous reset of the sequencer, active low |
 | WAKE | in | 0 to VDD | High to receive; low clears the sequencer at once and powers the receiver down |
@@ -50,7 +50,7 @@ The receiver is specified over the conditions below. The five corners of section
 | CLKP, CLKN input capacitance, charge over swing | | 103 and 92 | | fF |
 | RF source | | 50 ohm, 100 pF DC block | | |
 
-CLKP takes 103 fF and CLKN 92 fF at tt (`tones.clkp_ff` and `clkn_ff`, charge over swing), and the active power counts C V^2 f of both pins, which is what a CMOS clock driver spends on them, 0.80 mW at tt. The phase generator draws 3.87 mA from VDD at tt with the 1.26 GHz clock and 5.47 mA with a 1.73568 GHz clock (`phasegen.run_ma`, extracted switch bank). With the faster clock it runs at tt, ff_hot and ff_cold but not at ss_hot and ss_cold, where its counters miss the 288 ps half clock (section 8).
+CLKP takes 103 fF and CLKN 92 fF at tt (`tones.clkp_ff` and `clkn_ff`, charge over swing), and the active power counts C V^2 f of both pins, which is what a CMOS clock driver spends on them, 0.80 mW at tt. Every figure in this datasheet that was taken with the clock running had CLKP and CLKN driven by complementary 0 to VDD ramps with 50 ps edges from 50 ohm sources, which leaves the pins' edges about 0.6 ps apart (50 ohm times the 11 fF between the pins, by calculation). Counter A's slaves open on CLKP's rising and CLKN's falling edge and counter B's on CLKN's rising and CLKP's falling edge, so an offset between the pins' edges, which a clock driver's output resistance makes from the pins' unequal capacitance, moves some of the eight phases' edges against the others and lowers HR3 and HR5; the non-overlap gap also follows the edge rate at the pins. The phase generator draws 3.87 mA from VDD at tt with the 1.26 GHz clock and 5.47 mA with a 1.73568 GHz clock (`phasegen.run_ma`, extracted switch bank). With the faster clock it runs at tt, ff_hot and ff_cold but not at ss_hot and ss_cold, where its counters miss the 288 ps half clock (section 8).
 
 CLKP and CLKN must run from the end of the precharge step, because two flip-flops on CLKP synchronise lo_run before both counters start. Before that, and again once WAKE is low, they may be held in either state. The wake bench holds them until 10 ns before lo_run, and the power-down figure holds them both ways. CLK20 must run while WAKE is high, and it may stop together with WAKE, because WAKE low clears the sequencer with no clock edge.
 
@@ -69,10 +69,10 @@ The main figures at the typical corner and the worst corner are summarised below
 | Clock pin capacitance | CLKP, CLKN | 103 and 92 fF | | | extracted core |
 | Power-down current | clock held either way, sequencer leakage added | 0.59 uA | 1.61 uA (ff_hot) | 5 uA max | extracted core |
 | Bias and common-mode settling | LO stopped, from enable | 0.47 us | 0.53 us (ff_hot) | 1 us max | extracted core |
-| HR3, mean less 3 sigma of 30 samples | untrimmed | 35.8 dB | 32.8 dB (ss_cold) | 30 dB min | model |
-| HR5, mean less 3 sigma of 30 samples | untrimmed | 44.7 dB | 38.7 dB (ss_cold) | 30 dB min | model |
-| HR3 and HR5, no mismatch, whole receiver | tones at 3 LO + 4 MHz and 5 LO + 4 MHz | 47.2 and 52.9 dB | | 40 dB min (own goal) | extracted core |
-| HR3 and HR5, no mismatch, model against hr_tones | tt | 47.26 and 52.50 dB, within 0.09 and 0.40 dB | | 3 dB max (own goal) | model |
+| HR3, mean less 3 sigma of 30 samples | untrimmed, clock as in section 3 | 35.8 dB | 32.8 dB (ss_cold) | 30 dB min | model |
+| HR5, mean less 3 sigma of 30 samples | untrimmed, clock as in section 3 | 44.7 dB | 38.7 dB (ss_cold) | 30 dB min | model |
+| HR3 and HR5, no mismatch, whole receiver | tones at 3 LO + 4 MHz and 5 LO + 4 MHz, clock as in section 3 | 47.2 and 52.9 dB | | 40 dB min (own goal) | extracted core |
+| HR3 and HR5, no mismatch, model against hr_tones | tt, clock as in section 3 | 47.26 and 52.50 dB, within 0.09 and 0.40 dB | | 3 dB max (own goal) | model |
 | Wake-up to gain within 1 dB of settled | from WAKE | 0.88 us | 0.89 us (ss_hot) | 2 us max | model |
 | Gain, model against tones | tt | 23.14 dB, 0.01 dB below tones | | 1 dB max | model |
 | Out-of-band IIP3 | tones at LO + 20 and LO + 39 MHz | 9.1 dBm | 4.6 dBm (ss_cold) | 0 dBm min (stretch) | extracted core |
@@ -82,8 +82,8 @@ The whole receiver, the blocks and the model are judged at the five locked corne
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|---|---|
-| hr3_nominal | min 40 | dB | 47.26 |  |  |  |  | model |
-| hr5_nominal | min 40 | dB | 52.5 |  |  |  |  | model |
+| hr3_nominal | min 40 | dB | 47.26 |  |  |  |  | model, clock as in section 3 |
+| hr5_nominal | min 40 | dB | 52.5 |  |  |  |  | model, clock as in section 3 |
 | ready_gain | max 1 | dB | 0 | 0 | 0 | 0 | 0 | model |
 | iq_phase | 85 to 95 | deg | 90 | 90.17 | 90.14 | 89.88 | 90.09 | extracted core |
 | iq_gain | -0.5 to 0.5 | dB | -0.001339 | 0.02033 | 0.0204 | 0.008374 | -0.02368 | extracted core |
@@ -95,10 +95,10 @@ The whole receiver, the blocks and the model are judged at the five locked corne
 | pg_gap_max | max 40 | ps | 29.74 | 34.85 | 39.77 | 23.78 | 22.64 | extracted switches |
 | pg_edge | max 40 | ps | 36.5 | 48.08 | 41.68 | 34.26 | 26.7 | extracted switches |
 | cg_q_tt | none (stretch) | dB | 23.15 |  |  |  |  | extracted core |
-| hr3_cg_i | none (stretch) | dB | -24.01 |  |  |  |  | extracted core |
-| hr3_cg_q | none (stretch) | dB | -28.75 |  |  |  |  | extracted core |
-| hr5_cg_i | none (stretch) | dB | -29.93 |  |  |  |  | extracted core |
-| hr5_cg_q | none (stretch) | dB | -29.75 |  |  |  |  | extracted core |
+| hr3_cg_i | none (stretch) | dB | -24.01 |  |  |  |  | extracted core, clock as in section 3 |
+| hr3_cg_q | none (stretch) | dB | -28.75 |  |  |  |  | extracted core, clock as in section 3 |
+| hr5_cg_i | none (stretch) | dB | -29.93 |  |  |  |  | extracted core, clock as in section 3 |
+| hr5_cg_q | none (stretch) | dB | -29.75 |  |  |  |  | extracted core, clock as in section 3 |
 | cg | min 20 | dB | 23.16 | 22.71 | 23.18 | 22.52 | 22.9 | extracted core |
 | cg_tt | min 20 | dB | 23.16 |  |  |  |  | extracted core |
 | function_tt | min 20 | dB | 23.13 |  |  |  |  | extracted core |
@@ -112,8 +112,8 @@ The whole receiver, the blocks and the model are judged at the five locked corne
 | sum_pm | min 45 | deg | 84.64 | 85.87 | 85.49 | 82.95 | 83.25 | schematic |
 | sum_cm_pm | min 45 | deg | 65.25 | 67.23 | 65.6 | 63.73 | 62.33 | schematic |
 | bias_start | max 1 | us | 0 | 0 | 0 | 0 | 0 | schematic |
-| hr3 | min 30, 3sigma of 30 | dB | 35.84 | 36.25 | 32.84 | 38.54 | 37.28 | model |
-| hr5 | min 30, 3sigma of 30 | dB | 44.72 | 40.11 | 38.74 | 45.81 | 46.13 | model |
+| hr3 | min 30, 3sigma of 30 | dB | 35.84 | 36.25 | 32.84 | 38.54 | 37.28 | model, clock as in section 3 |
+| hr5 | min 30, 3sigma of 30 | dB | 44.72 | 40.11 | 38.74 | 45.81 | 46.13 | model, clock as in section 3 |
 | wake | max 2 | us | 0.8804 | 0.8894 | 0.8875 | 0.8742 | 0.8729 | model |
 | model_cg_tt | min 20 | dB | 23.14 |  |  |  |  | model |
 | nf | max 10 (stretch) | dB | 14.02 | 16.03 | 13.08 | 14.78 | 11.89 | model |
@@ -214,7 +214,7 @@ The receiver has the known limits below. Each stands in `signoff/pending` with i
 | Largest non-overlap gap (own row, 40 ps) | 49.0 ps at sf_cold_low | The gap is a race between each AOI gate's NMOS stack and its PMOS and follows the process skew (`phasegen-design.md`, section 7). |
 | Phase generator with a 1.73568 GHz clock (433.92 MHz LO) | order errors and overlaps at ss_hot and ss_cold | The counters miss the 288 ps half clock at the slow corners. They run at tt, ff_hot and ff_cold (`band433-clock.md`). |
 | Phase generator current (budget 2.4 mA) and clock pins (target 50 fF) | 3.87 mA and about 98 fF a pin at tt | Every redesign drew 4.3 to 4.9 mA (`phasegen-fixes.md`, section 21). Active power reads 26.8 mW at tt with the clock pins counted, against the 26 mW target. |
-| HR3 and HR5 design target (38 dB at 315 MHz) | 34.2 dB (HR3) at ss_cold, mean less 3 sigma | The 30 dB limit holds at every corner. Five attempts on the phase generator reached 41 dB for its own part only with 1.5 mA more current (`hr-mismatch.md`). |
+| HR3 and HR5 design target (38 dB at 315 MHz) | 32.8 dB (HR3) at ss_cold, mean less 3 sigma | The 30 dB limit holds at every corner. Five attempts on the phase generator reached 41 dB for its own part only with 1.5 mA more current (`hr-mismatch.md`). |
 | DSB noise figure (stretch, 10 dB) | 14 dB at tt, 16 dB at ss_hot | The TIA and summer amplifiers make over 80 % of the output noise (`model-gain-noise.md`). |
 | Crossed corners outside CI | edge 41.7 ps at ff_hot_low; idle at sf_hot_high mended, not held in CI | `crossed-corners.md` |
 | Sequencer leakage | 0.589 uA added at every corner | Taken from the kit's ff Liberty at 100 C and 1.95 V, the nearest to ff_hot (85 C, 1.98 V), and averaged over the cells' leakage states. |
